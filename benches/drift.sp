@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------------
+* drift.sp: channel A output at -40, 27 and 105 C
+* ----------------------------------------------------------------------------
+
+.param pd_fall=1u pd_rise=1 sel_rise=1
+.include benches/fixture.sp
+.ic v(out_a)=-1.6 v(out_b)=0
+
+.control
+save v(out_a)
+set wr_singlescale
+set wr_vecnames
+option temp=-40
+tran 1n 100u uic
+wrdata drift_cold.txt v(out_a)
+option temp=27
+tran 1n 100u uic
+wrdata drift_room.txt v(out_a)
+option temp=105
+tran 1n 100u uic
+wrdata drift_hot.txt v(out_a)
+.endc
+.end

@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* startup.sp: channel A start-up from power-down, outputs at 0 V
+* ----------------------------------------------------------------------------
+
+.param pd_fall=1u pd_rise=1 sel_rise=1
+.include benches/fixture.sp
+.ic v(out_a)=0 v(out_b)=0
+
+.control
+save v(out_a) v(out_b) i(vdd) i(vdd12) i(vref) v(win_a_hi) v(win_a_lo) v(win_b_hi) v(win_b_lo) v(xdut.xcha.xcore.n1) v(xdut.xcha.xcore.n2) v(xdut.xcha.c1) v(xdut.xcha.c2) @n.xdut.xcha.xcore.xd1.nsg13_hv_pmos[ijd] @n.xdut.xcha.xcore.xd2.nsg13_hv_pmos[ijs]
+tran 1n 250u uic
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(out_a) v(out_b) i(vdd) i(vdd12) i(vref) v(win_a_hi) v(win_a_lo) v(win_b_hi) v(win_b_lo) v(xdut.xcha.xcore.n1) v(xdut.xcha.xcore.n2) v(xdut.xcha.c1) v(xdut.xcha.c2) @n.xdut.xcha.xcore.xd1.nsg13_hv_pmos[ijd] @n.xdut.xcha.xcore.xd2.nsg13_hv_pmos[ijs]
+.endc
+.end

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* steady.sp: channel A regulating from -1.600 V, rated load
+* ----------------------------------------------------------------------------
+
+.param pd_fall=1u pd_rise=1 sel_rise=1
+.include benches/fixture.sp
+.ic v(out_a)=-1.6 v(out_b)=0
+
+.control
+save v(out_a) v(out_b) i(vdd) i(vdd12) i(vref) v(win_a_hi) v(win_a_lo) v(win_b_hi) v(win_b_lo) @n.xdut.xcha.xcore.xd1.nsg13_hv_pmos[ijd] @n.xdut.xcha.xcore.xd2.nsg13_hv_pmos[ijs]
++ v(xdut.xcha.xcore.n1) v(xdut.xcha.xcore.n2) v(xdut.xcha.c1) v(xdut.xcha.c2) v(xdut.xcha.xdrv.rail)
+tran 1n 100u uic
+set wr_singlescale
+set wr_vecnames
+wrdata steady.txt v(out_a) v(out_b) i(vdd) i(vdd12) i(vref) v(win_a_hi) v(win_a_lo) v(win_b_hi) v(win_b_lo) v(xdut.xcha.xcore.n1) v(xdut.xcha.xcore.n2) v(xdut.xcha.c1) v(xdut.xcha.c2) v(xdut.xcha.xdrv.rail) @n.xdut.xcha.xcore.xd1.nsg13_hv_pmos[ijd] @n.xdut.xcha.xcore.xd2.nsg13_hv_pmos[ijs]
+.endc
+.end

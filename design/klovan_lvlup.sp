@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* klovan_lvlup.sp: cross-coupled 1.2 to 3.3 V level shifter
+* ----------------------------------------------------------------------------
+
+.subckt klovan_lvlup in out outb vdd12 vdd33 vss
+
+* input complement
+xinv  inb   in    vdd12 vss   sg13g2_inv_1
+
+* pull-downs
+* wide to overcome the loads at 1.14 V gate drive and -40 C
+xmn1  outb  in    vss   vss   sg13_hv_nmos w=4u l=0.45u ng=2
+xmn2  out   inb   vss   vss   sg13_hv_nmos w=4u l=0.45u ng=2
+
+* cross-coupled loads
+xmp1  outb  out   vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ng=1
+xmp2  out   outb  vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ng=1
+
+* reset pair
+* While vdd12 is absent both pull-downs are off and the latch would rest on
+* leakage alone, with out and outb both near vdd33. The off PMOS on outb
+* outleaks the 4 um pull-down at every corner, and the NMOS on out turns
+* outb high into out = 0. Neither conducts in a powered steady state.
+xpk   outb  vdd33 vdd33 vdd33 sg13_hv_pmos w=1u   l=0.45u ng=1
+xnk   out   outb  vss   vss   sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* wire loads
+xcw1  outb  vss   cparasitic c=3f
+xcw2  out   vss   cparasitic c=3f
+xcw3  inb   vss   cparasitic c=2f
+
+.ends klovan_lvlup

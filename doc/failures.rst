@@ -1,0 +1,95 @@
+.. --------------------------------------------------------------------------
+.. failures.rst: design failures met, with cause and fix
+.. --------------------------------------------------------------------------
+
+=============================
+KLOVAN design failures met
+=============================
+
+Each failure below was met in a simulation of this release. The bench and
+corner that showed it are named with it.
+
+1. Start-up overshoot with a small compensation capacitor
+==========================================================
+
+With C_c at 8 pF and the first start hold (bench blk_ea, tt, start from 0 V)
+the output overshot the -1.600 V target by about 200 mV. The amplifier
+integrates on C_c while the pump ramps the output, so a smaller C_c winds the
+control node further past its final value. C_c went back to 16 pF, with about
+80 mV of overshoot. Once the start hold and the string were mended (sections 6
+and 7), C_c became 5 pF, and the start from 0 V overshoots by about 230 mV at
+tt again (bench blk_ea). The clamp on ctrl does not stop the compensation node
+from winding up during the ramp. This is still open.
+
+2. Pump current limited at the slow corner
+===========================================
+
+A first drive with 20 kOhm of transconductor degeneration, a 1:4 mirror and
+smaller flying capacitors gave about 23 uA of series current at ss_cold with
+ctrl at 1.2 V (bench blk_pump), too little to win a channel swap against the
+new channel's own clamp. The degeneration is 10 kOhm, the mirror is 1:6 (six
+series units), the flying capacitors are 30 pF and the transfer devices are
+20 um wide. The pump now gives about 24 uA of output current at tt with the
+output held at -1.6 V.
+
+3. No operating point for the whole macro
+==========================================
+
+ngspice found no DC operating point of the macro at any gmin or source step
+(bench steady, tt): every node went to NaN, although each channel and the
+logic alone converge. The benches therefore start the transient from initial
+conditions (tran ... uic) with pd asserted, the outputs set by .ic, and every
+other node at 0 V, which is also the power-up state the level shifters are
+designed for.
+
+4. Time step collapse at clock edges
+=====================================
+
+The transient stopped with "timestep too small" at a clock edge (bench steady,
+tt), first at 1.4 us, and with every node at NaN. The node named in the message
+was always an input pin (clk, pd, vref), the first in the node list. Pin loads
+of 10 fF on clk, pd and sel (a pin driven through 1 kOhm with only a gate on it
+has a time constant of a few picoseconds) moved the failure to 66 us but did
+not remove it. Gear integration with reltol 1e-4 failed between 14 and 66 us.
+Trapezoidal integration with reltol 1e-3, abstol 1e-11, vntol 50 uV and a
+100 GOhm shunt on every node ran steady to 100 us at a 2 ns step limit, but the
+swap bench still failed 6 us after the swap. With a 1 ns step limit the swap
+ran through (bench swap, tt, 120 us), but in the first whole sign-off run 8 of
+the 27 steady runs that had finished at the slow and fast corners failed, between 7 and
+84 us. Six of those failing runs were repeated with one change each. With the
+n-wells of the clock drivers' PMOS on vdd33 instead of the rail, all six ran
+to 100 us. With the pump diodes' junctions removed (a diagnostic only), five
+of six did. The drivers' drain junctions forward-biased into the rail at the
+clock edges. The driver wells are now on vdd33, and the benches keep
+trapezoidal integration, the relaxed tolerances, the shunt and the 1 ns step
+limit.
+
+5. Delay lines dominated the simulation time
+=============================================
+
+The first clock generator made its dead time and its break-before-make delay
+with two lines of 32 delay cells, some 600 transistors, which was 70 % of the
+macro's devices. Each line is now an rhigh and cap_cmim RC section between two
+inverters (bench blk_clkgen, tt: 10.3 ns dead time at the 3.3 V drivers and
+22 ns break-before-make, as before 10.0 ns and 10.2 ns).
+
+6. Start-up glitch from a slow reference string
+================================================
+
+A channel enabled with its output at -1.600 V first sagged by 55 mV and then
+overshot by 230 mV (bench blk_loop, tt). The string was made of 860 kOhm units
+(33 MOhm in all), so ref06 took over 10 us to reach 0.6 V after on rose, and
+the amplifier saw a large false error when its start hold released at 3.5 us.
+In the same run the 900 kOhm replica feed had not yet charged C_c to the start
+value. The string now uses 80 kOhm units (3 MOhm), which settle within 2 us,
+and the start hold lasts about 8 us. The overshoot fell to 46 mV.
+
+7. Slow settling tail with a low compensation zero
+===================================================
+
+With R_z at 3.6 MOhm and C_c at 16 pF (then 9 pF) the output took more than
+100 us to settle within 1 mV after a start from -1.600 V (bench blk_loop, tt),
+with a tail of about 50 us time constant. The zero sat at a tenth of the
+crossover. C_c is now 5 pF, which puts the zero near a third of the crossover,
+and the same run settles at -1.606 V within 80 us. A load step from 4 to 8 uA
+recovers with no second extremum (bench loadstep, tt, 26.7 mV dip).

@@ -1,0 +1,319 @@
+# ----------------------------------------------------------------------------
+# measure.py: waveform figures from ngspice wrdata tables
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+
+# Ring detection floor
+RING_FLOOR = 1e-4
+RING_FRACTION = 0.02
+
+# Rounding slack on period counts and window ends
+COUNT_SLACK = 1e-9
+END_SLACK = 1e-9
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give a trustworthy figure."""
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names=None):
+    """Columns of a single-scale wrdata table, keyed by vector name."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+
+    lines = [(number, line.split())
+             for number, line in enumerate(text.splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # Header row
+    _, header = lines[0]
+    if header[0] != "time":
+        raise MeasureError(f"{path}: first column is {header[0]!r}, not time "
+                           "(wr_vecnames not set?)")
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: repeated columns {', '.join(repeated)} "
+                           "(wr_singlescale not set?)")
+
+    # Data rows
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, "
+                               f"header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in "
+                               f"{' '.join(fields)!r}") from None
+    table = np.array(rows, dtype=float).reshape(-1, len(header))
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+
+    missing = [name for name in (names or ()) if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} "
+                           f"(has {', '.join(header)})")
+    for name, values in columns.items():
+        try:
+            _waveform(columns["time"], values)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {name}: {error}") from None
+    return columns
+
+
+# ----------------------------------------------------------------------------
+# Checks and windows
+# ----------------------------------------------------------------------------
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasureError(f"time has shape {t.shape}, values {v.shape}")
+    if t.size < 2:
+        raise MeasureError(f"{t.size} points, at least 2 needed")
+    if not np.all(np.isfinite(t)):
+        raise MeasureError("NaN or inf in time")
+    if not np.all(np.isfinite(v)):
+        bad = t[~np.isfinite(v)][0]
+        raise MeasureError(f"NaN or inf at {bad:.6g} s")
+    backward = np.flatnonzero(np.diff(t) <= 0)
+    if backward.size:
+        index = backward[0]
+        raise MeasureError(f"time does not increase after {t[index]:.9g} s "
+                           f"(next {t[index + 1]:.9g} s)")
+    return t, v
+
+
+def _positive(value, name):
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _window(t, start, stop):
+    slack = END_SLACK * (t[-1] - t[0])
+    start = t[0] if start is None else float(start)
+    stop = t[-1] if stop is None else float(stop)
+    if not (math.isfinite(start) and math.isfinite(stop)):
+        raise MeasureError(f"window {start} to {stop} s is not finite")
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside "
+                           f"the data ({t[0]:.6g} to {t[-1]:.6g} s)")
+    if stop <= start:
+        raise MeasureError(f"window stop {stop:.6g} s is not after "
+                           f"start {start:.6g} s")
+    return max(start, t[0]), min(stop, t[-1])
+
+
+def _period_edges(t, period, start, stop):
+    period = _positive(period, "period")
+    start, stop = _window(t, start, stop)
+    count = math.floor((stop - start) / period + COUNT_SLACK)
+    if count < 1:
+        raise MeasureError(f"no whole period of {period:.6g} s between "
+                           f"{start:.6g} and {stop:.6g} s")
+    return np.minimum(start + period * np.arange(count + 1), stop)
+
+
+def _last_periods(t, period, count, stop):
+    period = _positive(period, "period")
+    _, stop = _window(t, None, stop)
+    start = stop - count * period
+    if start < t[0] - END_SLACK * (t[-1] - t[0]):
+        raise MeasureError(f"{count} periods before {stop:.6g} s start "
+                           f"before the data at {t[0]:.6g} s")
+    return max(start, t[0]), stop
+
+
+def _integral(t, v, x):
+    """Integral of the piecewise-linear v from t[0] to each x."""
+    area = cumulative_trapezoid(v, t, initial=0.0)
+    index = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+    vx = np.interp(x, t, v)
+    return area[index] + (x - t[index]) * (v[index] + vx) / 2
+
+
+# ----------------------------------------------------------------------------
+# Cycle averages
+# ----------------------------------------------------------------------------
+
+def cycle_average(t, v, period, start=None, stop=None):
+    """Mean over each whole period from start, at the period centres."""
+    t, v = _waveform(t, v)
+    edges = _period_edges(t, period, start, stop)
+    area = _integral(t, v, edges)
+    centres = (edges[:-1] + edges[1:]) / 2
+    return centres, np.diff(area) / np.diff(edges)
+
+
+def mean_over_periods(t, x, period, start, stop):
+    """Mean of x over the whole periods from start to stop."""
+    t, x = _waveform(t, x)
+    edges = _period_edges(t, period, start, stop)
+    area = _integral(t, x, edges[[0, -1]])
+    return float((area[1] - area[0]) / (edges[-1] - edges[0]))
+
+
+def settled_value(t, v, period, stop=None, window=20e-6, tolerance=1e-3):
+    """Cycle average of the last period, raising unless it has settled."""
+    t, v = _waveform(t, v)
+    period = _positive(period, "period")
+    window = _positive(window, "window")
+    count = math.floor(window / period + COUNT_SLACK)
+    if count < 2:
+        raise MeasureError(f"settling window of {window:.6g} s holds fewer "
+                           f"than two periods")
+
+    start, stop = _last_periods(t, period, count, stop)
+    _, averages = cycle_average(t, v, period, start, stop)
+    movement = np.ptp(averages)
+    if not movement <= tolerance:
+        raise MeasureError(f"not settled: cycle average moved {movement:.4g} "
+                           f"over the {window:.4g} s before {stop:.6g} s "
+                           f"(tolerance {tolerance:.4g})")
+    return float(averages[-1])
+
+
+def settling_time(t, v, period, start, fraction=0.02, stop=None):
+    """Time after start until the cycle average stays within the band."""
+    t, v = _waveform(t, v)
+    final = settled_value(t, v, period, stop)
+    band = fraction * abs(final)
+    if not band > 0:
+        raise MeasureError(f"settling band is {band:.4g} around {final:.4g}")
+
+    centres, averages = cycle_average(t, v, period, start, stop)
+    error = np.abs(averages - final)
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == error.size - 1:
+        raise MeasureError(f"never within {band:.4g} of {final:.6g}")
+
+    # Band crossing between the last period outside and the next
+    crossing = np.interp(band, error[[last + 1, last]],
+                         centres[[last + 1, last]])
+    return float(crossing - start)
+
+
+# ----------------------------------------------------------------------------
+# Ripple and ringing
+# ----------------------------------------------------------------------------
+
+def ripple_pp(t, v, period, cycles=4, stop=None):
+    """Peak-to-peak of v over the last cycles, less the cycle-average trend."""
+    t, v = _waveform(t, v)
+    cycles = int(cycles)
+    if cycles < 1:
+        raise MeasureError(f"ripple needs at least one period, got {cycles}")
+    start, stop = _last_periods(t, period, cycles, stop)
+    centres, averages = cycle_average(t, v, period, start, stop)
+
+    # Trend through the cycle averages
+    middle = centres.mean()
+    degree = 1 if centres.size > 1 else 0
+    trend = np.polynomial.Polynomial.fit(centres - middle, averages, degree)
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside],
+                             [np.interp(stop, t, v)]))
+    return float(np.ptp(values - trend(times - middle)))
+
+
+def ring_ratio(t, v, period, step, stop=None):
+    """Ratio of the second to the first extremum after a load step.
+
+    The deviation of the cycle average from the final value is split into
+    lobes of one sign wherever it exceeds RING_FLOOR. The largest deviation
+    is taken as the first extremum (the dip), because the first period after
+    the step can still show the pre-step level offset by the load regulation.
+    The second extremum is the peak of the next lobe of opposite sign, and
+    counts only if it exceeds the larger of RING_FRACTION of the first and
+    RING_FLOOR, otherwise the recovery is monotonic and the ratio is 0.
+    """
+    t, v = _waveform(t, v)
+    final = settled_value(t, v, period, stop)
+    _, averages = cycle_average(t, v, period, step, stop)
+    deviation = averages - final
+
+    peak = int(np.argmax(np.abs(deviation)))
+    first = float(deviation[peak])
+    if abs(first) <= RING_FLOOR:
+        raise MeasureError(f"no deviation above {RING_FLOOR:.4g} after the "
+                           f"step at {step:.6g} s")
+
+    # Next opposite lobe
+    sign = np.sign(deviation) * (np.abs(deviation) > RING_FLOOR)
+    after = sign[peak:]
+    opposite = np.flatnonzero(after == -np.sign(first))
+    second = 0.0
+    if opposite.size:
+        begin = peak + opposite[0]
+        returns = np.flatnonzero(sign[begin:] == np.sign(first))
+        end = begin + returns[0] if returns.size else sign.size
+        lobe = deviation[begin:end]
+        second = float(lobe[np.argmax(np.abs(lobe))])
+
+    floor = max(RING_FRACTION * abs(first), RING_FLOOR)
+    if abs(second) <= floor:
+        return 0.0, first, 0.0
+    return abs(second) / abs(first), first, second
+
+
+# ----------------------------------------------------------------------------
+# Extremes
+# ----------------------------------------------------------------------------
+
+def _inside(t, start, stop):
+    start, stop = _window(t, start, stop)
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"no time point between {start:.6g} and "
+                           f"{stop:.6g} s")
+    return inside
+
+
+def largest_pair(t, nodes, pairs, start=None, stop=None):
+    """Largest abs(v_a - v_b) over the pairs, with its pair and time."""
+    t = np.asarray(t, dtype=float)
+    if not pairs:
+        raise MeasureError("no terminal pairs given")
+    largest = None
+    for first, second in pairs:
+        for name in (first, second):
+            if name not in nodes:
+                raise MeasureError(f"no node {name}")
+        _, a = _waveform(t, nodes[first])
+        _, b = _waveform(t, nodes[second])
+        inside = _inside(t, start, stop)
+        difference = np.abs(a - b)[inside]
+        index = int(np.argmax(difference))
+        if largest is None or difference[index] > largest[0]:
+            largest = (float(difference[index]), (first, second),
+                       float(t[inside][index]))
+    return largest
+
+
+def farthest_from(t, v, target, start=None, stop=None):
+    """Largest abs(v - target) between start and stop."""
+    t, v = _waveform(t, v)
+    inside = _inside(t, start, stop)
+    return float(np.max(np.abs(v[inside] - float(target))))
