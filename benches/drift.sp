@@ -19,5 +19,6 @@ wrdata drift_room.txt v(out_a)
 option temp=105
 tran 1n 100u uic
 wrdata drift_hot.txt v(out_a)
+rusage time tranpoints
 .endc
 .end

@@ -15,7 +15,7 @@ LOGIC_HIGH = 0.6
 # bench events, as in the decks
 RELEASE = 1e-6
 SWAP_AT = 60e-6
-STEP_AT = 110e-6
+STEP_AT = 140e-6
 POWERDOWN_AT = 20e-6
 
 
@@ -37,7 +37,7 @@ def bulk_current(data, time, stop):
     current = (data[f"{prefix}.xd1.nsg13_hv_pmos[ijd]"] + data[f"{prefix}.xd2.nsg13_hv_pmos[ijs]"])
     inside = time >= stop - 20e-6
     report("ibulk1_na", lambda: measure.mean_over_periods(time, current, PERIOD, stop - 20e-6, stop), 1e9)
-    report("ibulk1_peak_ua", lambda: float(np.max(current[inside])), 1e6)
+    report("ibulk1_peak_na", lambda: float(np.max(current[inside])), 1e9)
 
 
 def report(name, compute, scale=1.0, digits=3):
