@@ -93,3 +93,25 @@ with a tail of about 50 us time constant. The zero sat at a tenth of the
 crossover. C_c is now 5 pF, which puts the zero near a third of the crossover,
 and the same run settles at -1.606 V within 80 us. A load step from 4 to 8 uA
 recovers with no second extremum (bench loadstep, tt, 26.7 mV dip).
+
+8. No settled output within 100 us at the slow corners
+=======================================================
+
+Bench steady starts channel A with its output at -1.600 V and the flying and
+rail capacitors discharged. Before the drive recharges them, the output sags
+by about 55 mV, and the amplifier then overshoots by 35 to 65 mV. At ss_cold
+and ss_hot the tail that follows still moves 2.4 and 8 mV in the last 20 us
+of the 100 us run (bench steady, ss_cold and ss_hot), so the measurement gives
+no value and rows vout_active, vout_mc and vout_mc_sigma are listed in
+signoff/pending. A longer run would double the cost of the 40 mismatch runs,
+and the cause is the slow tail of the loop, which is still open.
+
+9. Slow return of the old output after a swap
+==============================================
+
+After a swap the old output returns to 0 V more slowly than the 80 us planned
+for its clamp and load: it is still at -0.3 V 240 us after the swap (bench
+swap, tt, doc/swap_tt.png). The weak clamp saturates at a few microamperes
+while the output is far below 0 V, so the return is close to a ramp until the
+last few hundred millivolts. No row holds this time, and it is recorded here
+for the datasheet.

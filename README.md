@@ -64,7 +64,60 @@ The macro's pins are given in the following table.
 
 ## 2. Results
 
-RESULTS
+The table below is the row table (spec/table.md) of the whole sign-off that
+.ci/run made on a clean clone of commit c52b3a0 on 2026-12-22, at tt, ss_cold,
+ss_hot and ff_cold. Every figure in it comes from the schematic. Rows marked
+not measured stand in signoff/pending with their reason and the figures that
+the corners which did finish gave. In short, the steady runs do not settle
+within 100 us at ss_cold and ss_hot, ngspice stops with 'timestep too small'
+in the ff_cold startup and swap runs, and the model, the self-test logic and
+its flow are not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Active output, -1.600 V within 40 mV | at least -1640, at most -1560 |  | mV |  |  |  | not measured |
+| Active output over mismatch at 3.135 V, slow, -40 and 105 C, every sample | at least -1640, at most -1560 |  | mV |  |  |  | not measured |
+| Active output 3-sigma spread at most 30 mV (sigma at most 10 mV) | at most 10 |  | mV |  |  |  | not measured |
+| Output ripple, peak to peak | at most 10 | 1.489 | mV | tt | 1.402 | 1.489 | met on the schematic |
+| Idle output, largest distance from 0 V | at most 20 | 5.265 | mV | ss_hot | 3.215 | 5.265 | met on the schematic |
+| Start-up from power-down release to within 2% of final | at most 200 |  | us |  |  |  | not measured |
+| Start-up of the newly enabled channel after a channel swap, to within 2% of final | at most 200 |  | us |  |  |  | not measured |
+| Total current from vdd33, vdd12 and vref, one channel active at 400 kOhm and 1 nF | at most 100 | 31.461 | uA | tt | 31.461 | 31.461 | met on the schematic |
+| Total current from vdd33, vdd12 and vref in power-down | at most 1 | 0.315 | uA | tt | 0.315 | 0.315 | met on the schematic |
+| Output drift from -40 to 105 C at 3.3 V | at most 10 |  | mV |  |  |  | not measured (stretch) |
+| Output ripple, peak to peak, stretch limit | at most 5 | 1.489 | mV | tt | 1.402 | 1.489 | met on the schematic (stretch) |
+| New active output after a channel swap, typical corner | at least -1640, at most -1560 | -1607 | mV | tt | -1607 | -1607 | met on the schematic |
+| New active output after a channel swap | at least -1640, at most -1560 |  | mV |  |  |  | not measured |
+| Window flags read the regulated and the clamped output correctly after a swap (1 = right) | at least 1 |  |  |  |  |  | not measured |
+| Load step 4 to 8 uA: second extremum over first, of the cycle-averaged output | at most 0.25 |  |  |  |  |  | not measured |
+| Model start-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Unknown or wrong outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations left by the detailed router | at most 0 |  |  |  |  |  | not measured |
+| Output level where hi changes, mean of both sweep directions, -1.450 V within 25 mV | at least -1475, at most -1425 | -1456.8 | mV | ss_cold | -1456.8 | -1455.6 | met on the schematic |
+| Output level where lo changes, mean of both sweep directions, -1.750 V within 25 mV | at least -1775, at most -1725 | -1745.5 | mV | tt | -1746.2 | -1745.5 | met on the schematic |
+
+The same run printed these figures that no row holds (bench, corner):
+
+| Figure | Value | Run |
+|--------|-------|-----|
+| Start-up time | 136 us tt, 100 us ss_cold, 109 us ss_hot | startup |
+| Start-up after a swap | 85 us tt, 105 us ss_cold, 105 us ss_hot | swap |
+| Output after a swap | -1607 mV tt, -1606 mV ss_cold, -1632 mV ss_hot | swap |
+| Load step 4 to 8 uA | ring ratio 0, dip 26 mV tt, dip 21 mV ff_cold | loadstep |
+| Largest device voltage (vstress_v) | 3.81 V steady tt, 4.45 V startup tt | steady, startup |
+| Stage-1 junction current into the n-wells | 0.014 nA mean tt, 7.4 nA mean ss_hot | steady, startup |
+| Lowest tap voltage after power-down | 463 mV tt | powerdown |
+
+The largest device voltage exceeds the 3.3 V rating of the sg13_hv devices in
+every run, and this will be written in the datasheet with its size, corner
+and duration. The plot below was made by `make swap` from the typical swap
+bench. Channel A regulates, sel rises at 60 us, channel B starts and channel
+A's output returns to 0 V through its clamp and load.
+
+![Cycle-averaged outputs in the typical swap bench](doc/swap_tt.png)
 
 ## 3. Set-up
 
@@ -88,4 +141,35 @@ signoff/pending, with its reason.
 
 ## 4. Simulation cost
 
-COST
+The macro holds 268 MOS devices (88 of them in kit standard cells), 123 rhigh
+resistors and 12 cap_cmim capacitors, plus 77 estimated wire loads. Each bench
+prints ngspice's own analysis time and time-point count (rusage).
+
+The costs below come from the same CI run, on 8 cores with eight runs at a
+time, so each run's CPU time includes some contention.
+
+| Figure | Value |
+|--------|-------|
+| Whole macro at ss_cold (steady) | 3.76 CPU s per simulated us, about 1090 time points per us |
+| Whole CI (.ci/run) | 569 CPU minutes, 81 minutes of wall time |
+| Longest single run | swap at ss_hot, 1469 CPU s for 300 us |
+
+The plan's budget is 120 CPU minutes, so CI is over it by 449 CPU minutes,
+about 4.7 times. The two 32-cell delay lines of the clock generator were
+replaced by RC delays, which removed about 600 transistors. The time step had
+to be limited to 1 ns for the runs to converge (KLOVAN design failures met,
+section 4), which costs about 45 % more time points than a 2 ns limit. The
+40 mismatch runs of steady take 285 of the 569 CPU minutes. No row, sample
+count or limit was dropped.
+
+## 5. Verification
+
+The measurement code in klovan/ (cycle average, settling, ripple, ring ratio,
+supply current, largest device voltage) is tested by pytest on waveforms with
+known answers, which tests/make_cases.py writes into tests/cases/. Two
+circuit faults are planted by patches in tests/faults/. window_port_order
+swaps the thresholds of a window and must fail row window_trip_hi.
+clamp_own_gate ties a clamp's gate to its own output and moves no row, so it
+stands in signoff/pending as a fault not caught. The plan's review findings
+and the runs that cover them are in doc/design_review.rst, and the design
+failures met are in doc/failures.rst.
