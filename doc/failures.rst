@@ -92,7 +92,8 @@ With R_z at 3.6 MOhm and C_c at 16 pF (then 9 pF) the output took more than
 with a tail of about 50 us time constant. The zero sat at a tenth of the
 crossover. C_c is now 5 pF, which puts the zero near a third of the crossover,
 and the same run settles at -1.606 V within 80 us. A load step from 4 to 8 uA
-recovers with no second extremum (bench loadstep, tt, 26.7 mV dip).
+recovers with no second extremum (bench loadstep in the CI run of commit
+c52b3a0: 25.9 mV dip at tt and 21.3 mV at ff_cold).
 
 8. No settled output within 100 us at the slow corners
 =======================================================

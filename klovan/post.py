@@ -34,10 +34,10 @@ def regulation(time, out, start, stop):
 def bulk_current(data, time, stop):
     """Stage-1 junction current into the grounded n-well, last 20 us."""
     prefix = "@n.xdut.xcha.xcore"
-    current = (data[f"{prefix}.xd1.nsg13_hv_pmos[ijd]"] + data[f"{prefix}.xd2.nsg13_hv_pmos[ijs]"])
+    current = lambda: data[f"{prefix}.xd1.nsg13_hv_pmos[ijd]"] + data[f"{prefix}.xd2.nsg13_hv_pmos[ijs]"]
     inside = time >= stop - 20e-6
-    report("ibulk1_na", lambda: measure.mean_over_periods(time, current, PERIOD, stop - 20e-6, stop), 1e9)
-    report("ibulk1_peak_na", lambda: float(np.max(current[inside])), 1e9)
+    report("ibulk1_na", lambda: measure.mean_over_periods(time, current(), PERIOD, stop - 20e-6, stop), 1e9)
+    report("ibulk1_peak_na", lambda: float(np.max(current()[inside])), 1e9)
 
 
 def report(name, compute, scale=1.0, digits=3):
@@ -47,8 +47,9 @@ def report(name, compute, scale=1.0, digits=3):
     except (measure.MeasureError, KeyError) as error:
         print(f"post: {name}: no value ({error})", file=sys.stderr)
         report.missing.append(name)
-        return
+        return None
     print(f"{name} = {scale * value:.{digits}f}")
+    return value
 
 
 report.missing = []
@@ -135,10 +136,10 @@ def drift():
     values = []
     for temp in ("cold", "room", "hot"):
         data, time, _ = table(f"drift_{temp}.txt")
-        name = f"vout_{temp}_mv"
-        report(name, lambda: measure.settled_value(time, data["v(out_a)"], PERIOD, stop=time[-1]), 1e3)
-        if name not in report.missing:
-            values.append(measure.settled_value(time, data["v(out_a)"], PERIOD, stop=time[-1]))
+        value = report(f"vout_{temp}_mv",
+                       lambda: measure.settled_value(time, data["v(out_a)"], PERIOD, stop=time[-1]), 1e3)
+        if value is not None:
+            values.append(value)
     if len(values) == 3:
         print(f"drift_mv = {1e3 * (max(values) - min(values)):.3f}")
     else:
