@@ -4,20 +4,21 @@
 
 .param pd_fall=1u pd_rise=1 sel_rise=1
 .include benches/fixture.sp
-.ic v(out_a)=-1.6 v(out_b)=0
+.ic v(out_a)=-1.6 v(out_b)=0.037 v(xdut.xcha.xea.cz)=0.9
++ v(xdut.xcha.xdrv.rail)=2.25 v(xdut.xcha.c1)=2.25 v(xdut.xcha.c2)=2.25 v(xdut.xcha.xcore.n1)=0.5 v(xdut.xcha.xcore.n2)=-0.68
 
 .control
 save v(out_a)
 set wr_singlescale
 set wr_vecnames
 option temp=-40
-tran 1n 100u uic
+tran 1n 80u uic
 wrdata drift_cold.txt v(out_a)
 option temp=27
-tran 1n 100u uic
+tran 1n 80u uic
 wrdata drift_room.txt v(out_a)
 option temp=105
-tran 1n 100u uic
+tran 1n 80u uic
 wrdata drift_hot.txt v(out_a)
 rusage time tranpoints
 .endc

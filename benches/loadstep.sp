@@ -4,17 +4,18 @@
 
 .param pd_fall=1u pd_rise=1 sel_rise=1
 .include benches/fixture.sp
-.ic v(out_a)=-1.6 v(out_b)=0
+.ic v(out_a)=-1.6 v(out_b)=0.037 v(xdut.xcha.xea.cz)=0.9
++ v(xdut.xcha.xdrv.rail)=2.25 v(xdut.xcha.c1)=2.25 v(xdut.xcha.c2)=2.25 v(xdut.xcha.xcore.n1)=0.5 v(xdut.xcha.xcore.n2)=-0.68
 
 * second 4 uA of load, one edge
-Istep 0 out_a pwl(0 0 140u 0 140.005u 4u)
+Istep 0 out_a pwl(0 0 70u 0 70.005u 4u)
 
 .control
-save v(out_a) v(out_b)
-tran 1n 220u uic
+save v(out_a) v(out_b) @istep[current]
+tran 1n 130u uic
 set wr_singlescale
 set wr_vecnames
-wrdata loadstep.txt v(out_a) v(out_b)
+wrdata loadstep.txt v(out_a) v(out_b) @istep[current]
 rusage time tranpoints
 .endc
 .end

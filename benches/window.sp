@@ -27,7 +27,7 @@ vout   out    0      pwl(0 -1.2 5u -1.2 205u -2.0 405u -1.2)
 
 xcore  0 0 out 0 vref on tap ref06 thr_hi thr_lo vdd33 0 klovan_core
 xbias  on ib1 ib2 ib3 ib4 vdd33 0 klovan_bias
-xwin   tap thr_hi thr_lo ib3 on hi lo vdd33 vdd12 0 klovan_window
+xwin   tap thr_hi thr_lo ib3 on hi lo hold vdd33 vdd12 0 klovan_window
 
 * unused bias outputs on their client diodes
 xd1    ib1 ib1 vdd33 vdd33 sg13_hv_pmos w=2u l=10u

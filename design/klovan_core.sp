@@ -28,7 +28,7 @@ XW5 out vss cparasitic c=80f
 * Output clamp, gate on the other channel's output
 * ----------------------------------------------------------------------------
 
-XCL out other vss vss sg13_hv_pmos w=0.5u l=2u   $ about 100 kOhm at 1.6 V of gate drive, weak enough to lose a swap
+XCL out other vss vss sg13_hv_pmos w=4u l=2u   $ about 20 kOhm at 1.6 V of gate drive, sized on the swap at ss_cold and ss_hot
 
 * ----------------------------------------------------------------------------
 * Feedback divider, 3 units above the tap and 11 below
@@ -52,6 +52,10 @@ XF12 f11  f12  vss rhigh w=0.5u l=290u
 XF13 f12  f13  vss rhigh w=0.5u l=290u
 XF14 f13  out  vss rhigh w=0.5u l=290u
 XW6  tap  vss cparasitic c=30f
+
+* The amplifier's input pair loads the 2 MOhm tap with about 0.5 pF, a pole
+* near 140 kHz. A small capacitor across the lower eleven units cancels it.
+XCF  tap  out cap_cmim w=14u l=14u               $ 0.3 pF
 
 * ----------------------------------------------------------------------------
 * Reference string, 18:1:1:18 units, switched by on

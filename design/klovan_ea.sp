@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* klovan_ea.sp: error amplifier with start hold and clamp
+* klovan_ea.sp: error amplifier with compensation clamp
 * ----------------------------------------------------------------------------
 
-.subckt klovan_ea inp inn ctrl start ib en vdd33 vss
+.subckt klovan_ea inp inn ctrl start hold ib en vdd33 vss
 
 * ----------------------------------------------------------------------------
 * Bias and tail
@@ -15,15 +15,23 @@ XPE  tail enb ts vdd33 sg13_hv_pmos w=2u l=0.5u        $ tail off when disabled
 XW1  tail vss cparasitic c=20f
 
 * ----------------------------------------------------------------------------
-* Degenerated PMOS pair and NMOS mirror load
+* PMOS pair and NMOS mirror load
 * ----------------------------------------------------------------------------
 
-XR1  tail s1 vss rhigh w=0.5u l=68u                    $ 200 kOhm brings gm near 4 uS
-XR2  tail s2 vss rhigh w=0.5u l=68u
-XP1  d1 inp s1 vdd33 sg13_hv_pmos w=4u l=10u           $ 40 um2 for offset
-XP2  ctrl inn s2 vdd33 sg13_hv_pmos w=4u l=10u
-XN1  d1 d1 vss vss sg13_hv_nmos w=2u l=40u             $ 80 um2, low gm against the pair
-XN2  ctrl d1 vss vss sg13_hv_nmos w=2u l=40u
+* The pair's wells sit on vdd33. The body effect lifts the tail, which gives
+* ctrl the span that full drive of the transconductor needs.
+XP1  d1 inp tail vdd33 sg13_hv_pmos w=40u l=4u         $ 160 um2 for offset, near weak inversion for gm
+XP2  ctrl inn tail vdd33 sg13_hv_pmos w=40u l=4u
+
+* Each load device is a self-cascode. The long lower half runs near triode
+* and the wide upper half shields it, which raises the output resistance
+* for the gain at the operating point.
+XN1  m1 d1 vss vss sg13_hv_nmos w=8u l=40u             $ 320 um2 with XN3, weak inversion, so d1 sits near the regulating ctrl
+XN3  d1 d1 m1 vss sg13_hv_nmos w=32u l=4u
+XN2  m2 d1 vss vss sg13_hv_nmos w=8u l=40u
+XN4  ctrl d1 m2 vss sg13_hv_nmos w=32u l=4u
+XW6  m1 vss cparasitic c=10f
+XW7  m2 vss cparasitic c=10f
 XW2  d1 vss cparasitic c=20f
 XW3  ctrl vss cparasitic c=30f
 
@@ -31,26 +39,29 @@ XW3  ctrl vss cparasitic c=30f
 * Compensation
 * ----------------------------------------------------------------------------
 
-XRZ1 ctrl rz vss rhigh w=0.5u l=600u                   $ 3.6 MOhm with XRZ2
+XRZ1 ctrl rz vss rhigh w=0.5u l=600u                   $ 3.6 MOhm with XRZ2, sets the crossover
 XRZ2 rz cz vss rhigh w=0.5u l=600u
-XCC  cz vss cap_cmim w=58u l=58u                       $ 5 pF, zero near 9 kHz, a third of the crossover
+XW8  rz vss cparasitic c=10f
+XCC  cz vss cap_cmim w=48u l=48u                       $ 3.5 pF, zero near a quarter of the crossover
 XW4  cz vss cparasitic c=20f
 
-* Two NMOS diodes hold ctrl just past the transconductor's full drive, so the
-* integrator does not wind up during start-up and a swap. They track its Vth.
-XK1  ctrl ctrl kc vss sg13_hv_nmos w=4u l=1u
-XK2  kc kc vss vss sg13_hv_nmos w=4u l=1u
+* Start hold. While the output is outside the window (hold high), cz sits on
+* the replica of the regulating ctrl, so the ramp runs proportionally and
+* nothing winds up. A flag, not a timer, releases it.
+XH   cz hold start vss sg13_hv_nmos w=2u l=0.5u
+
+* Anti-windup clamp after the release. XQ is far weaker than its replica
+* XQR, so it stays off in regulation, the 8 uA load included, and sinks the
+* amplifier's current only once cz passes start by about 0.3 V.
+XQR  start vq vq start sg13_hv_pmos w=10u l=1u
+XRQ  vq vss vss rhigh w=0.5u l=680u                    $ 2 MOhm, about 0.2 uA in the replica
+XQ   cz vq vss cz sg13_hv_pmos w=0.5u l=20u
+XW5  vq vss cparasitic c=5f
 
 * ----------------------------------------------------------------------------
-* Start hold, released a few microseconds after enable
+* Enable
 * ----------------------------------------------------------------------------
 
-XH1  ctrl hold start vss sg13_hv_nmos w=1u l=0.5u
-XH2  cz hold start vss sg13_hv_nmos w=2u l=0.5u
-XRD  en ed vss rhigh w=0.5u l=680u                     $ 2 MOhm and 4 pF, about 8 us, for C_c to reach the start value
-XCD  ed vss cap_cmim w=51u l=51u
-XI1  hold ed vss vss sg13_hv_nmos w=0.5u l=2u          $ long, to limit shoot-through on the slow edge
-XI2  hold ed vdd33 vdd33 sg13_hv_pmos w=0.5u l=2u
 XI3  enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
 XI4  enb en vdd33 vdd33 sg13_hv_pmos w=0.5u l=0.5u
 

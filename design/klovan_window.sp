@@ -2,7 +2,7 @@
 * klovan_window.sp: output window comparators with 1.2 V flags
 * ----------------------------------------------------------------------------
 
-.subckt klovan_window tap thr_hi thr_lo ib on hi lo vdd33 vdd12 vss
+.subckt klovan_window tap thr_hi thr_lo ib on hi lo hold vdd33 vdd12 vss
 
 * enable inverter
 xpi    onb    on     vdd33  vdd33  sg13_hv_pmos  w=0.5u  l=0.45u
@@ -36,6 +36,10 @@ xhp    ho3    ho2    vdd12  vdd12  sg13_hv_pmos  w=1u    l=0.45u
 xhn    ho3    ho2    vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u
 xhb    hi     ho3    vdd12  vss    sg13g2_buf_1
 
+* hi on the 3.3 V side, the amplifier's start hold
+xhhp   hold   ho2    vdd33  vdd33  sg13_hv_pmos  w=0.5u  l=0.45u
+xhhn   hold   ho2    vss    vss    sg13_hv_nmos  w=0.5u  l=0.45u
+
 * ----------------------------------------------------------------------------
 * lo: tap below thr_lo
 * ----------------------------------------------------------------------------
@@ -61,5 +65,6 @@ xc3    ho2    vss    cparasitic  c=3f
 xc4    lo2    vss    cparasitic  c=3f
 xc5    hi     vss    cparasitic  c=5f
 xc6    lo     vss    cparasitic  c=5f
+xc7    hold   vss    cparasitic  c=5f
 
 .ends klovan_window

@@ -19,7 +19,8 @@ control node further past its final value. C_c went back to 16 pF, with about
 80 mV of overshoot. Once the start hold and the string were mended (sections 6
 and 7), C_c became 5 pF, and the start from 0 V overshoots by about 230 mV at
 tt again (bench blk_ea). The clamp on ctrl does not stop the compensation node
-from winding up during the ramp. This is still open.
+from winding up during the ramp. Release 0.2 removed the cause (sections 12
+and 13).
 
 2. Pump current limited at the slow corner
 ===========================================
@@ -105,7 +106,8 @@ and ss_hot the tail that follows still moves 2.4 and 8 mV in the last 20 us
 of the 100 us run (bench steady, ss_cold and ss_hot), so the measurement gives
 no value and rows vout_active, vout_mc and vout_mc_sigma are listed in
 signoff/pending. A longer run would double the cost of the 40 mismatch runs,
-and the cause is the slow tail of the loop, which is still open.
+and the cause is the slow tail of the loop, which release 0.2 removed
+(section 11).
 
 9. Slow return of the old output after a swap
 ==============================================
@@ -116,3 +118,61 @@ swap, tt, doc/swap_tt.png). The weak clamp saturates at a few microamperes
 while the output is far below 0 V, so the return is close to a ramp until the
 last few hundred millivolts. No row holds this time, and it is recorded here
 for the datasheet.
+
+10. Amplifier gain lost to a load in triode
+===========================================
+
+The first amplifier's NMOS load (2 um by 40 um) ran with about 0.6 V of
+overdrive, so its diode d1 sat at 1.30 V (ss_cold) and 1.34 V (ss_hot) while
+ctrl regulated at 0.77 and 0.63 V. The output device left saturation, and a
+DC sweep of the amplifier with the transconductor as its load gave a largest
+gain of 33 dB at ss_hot and 45 dB at tt. The load is now a self-cascode of
+wide devices near weak inversion (8 um by 40 um under 32 um by 4 um), and the
+transconductor is a narrow 2 um by 2 um device with 40 kOhm of rhigh
+degeneration, so ctrl regulates within 0.1 V of d1. The cause of the low
+gain at hot was also the ctrl clamp of two NMOS diodes, whose leakage loaded
+ctrl, and it was removed. Bench blk_ea_dc gives the gain and offset at the
+regulating ctrl at every corner.
+
+11. Loop too slow with a strong-inversion input pair
+=====================================================
+
+With the input pair at 10 um by 40 um the pair ran in strong inversion at
+1 uA (gm 3.4 uS at tt) and the loop crossed over below its zero. A start from
+-1.600 V rang with a period near 100 us and an amplitude of 130 mV (bench
+blk_loop, tt). The pair is now 40 um by 4 um (gm 16 uS at tt and 19 uS at
+ss_cold), with R_z at 3.6 MOhm and C_c at 3.5 pF, so the zero sits near a
+quarter of the crossover.
+
+12. Limit cycle at ss_cold from the tap pole
+=============================================
+
+The wider input pair loads the 2 MOhm tap of the divider with about 0.5 pF,
+a pole near 140 kHz. At ss_cold the loop then oscillated without end at
+about 50 kHz and 25 mV peak (bench blk_loop, ss_cold). A 0.3 pF cap_cmim
+across the lower eleven units of the divider cancels the pole, and the same
+run settles.
+
+13. Windup after the start hold
+================================
+
+The start hold now keeps cz on the replica until the window reads the output
+inside -1.450 V. After the release the ramp still carries the output past the
+target, and with the rail free to reach 2.6 V the overshoot was 51 mV at tt
+and 58 mV at ss_cold (bench blk_ea). A weak clamp keeps cz below the replica
+plus about 0.3 V, and the rail clamp (two PMOS diodes driving an NMOS shunt)
+holds the rail near 2.5 V during the ramp. The overshoot is now 22 mV at tt,
+5 mV at ss_cold, 19 mV at ss_hot and 28 mV at ff_cold (bench blk_ea). A
+tighter cz clamp loaded the amplifier in regulation, because the 8 uA load
+needs ctrl up to 0.25 V above the replica (ss_cold).
+
+14. Old output cleared too slowly after a swap
+===============================================
+
+With the first clamp (0.5 um by 2 um) the old output was still at -0.26 V
+(ss_cold) and -0.36 V (ss_hot) 280 us after the swap (bench blk_swap). A
+clamp of 2 um by 2 um brought it within 20 mV at 220 us (ss_cold) and 254 us
+(ss_hot), too late for the 300 us bench to see it settle. The clamp is now
+4 um by 2 um. The old output then comes within 20 mV 170 us (ss_cold) and
+178 us (ss_hot) after the swap, and the new output still settles within
+108 us (bench blk_swap).

@@ -6,7 +6,6 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.integrate import cumulative_trapezoid
 
 # Ring detection floor
 RING_FLOOR = 1e-4
@@ -16,9 +15,16 @@ RING_FRACTION = 0.02
 COUNT_SLACK = 1e-9
 END_SLACK = 1e-9
 
+# Window end steps per period when searching for the settling time
+SCAN_STEPS = 32
+
 
 class MeasureError(ValueError):
     """A waveform that cannot give a trustworthy figure."""
+
+
+class Unsettled(MeasureError):
+    """A waveform still moving, so the figure has no value yet."""
 
 
 # ----------------------------------------------------------------------------
@@ -143,7 +149,7 @@ def _last_periods(t, period, count, stop):
 
 def _integral(t, v, x):
     """Integral of the piecewise-linear v from t[0] to each x."""
-    area = cumulative_trapezoid(v, t, initial=0.0)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
     index = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
     vx = np.interp(x, t, v)
     return area[index] + (x - t[index]) * (v[index] + vx) / 2
@@ -170,24 +176,83 @@ def mean_over_periods(t, x, period, start, stop):
     return float((area[1] - area[0]) / (edges[-1] - edges[0]))
 
 
-def settled_value(t, v, period, stop=None, window=20e-6, tolerance=1e-3):
-    """Cycle average of the last period, raising unless it has settled."""
-    t, v = _waveform(t, v)
-    period = _positive(period, "period")
+def _window_count(window, period):
     window = _positive(window, "window")
     count = math.floor(window / period + COUNT_SLACK)
     if count < 2:
         raise MeasureError(f"settling window of {window:.6g} s holds fewer "
                            f"than two periods")
+    return count
 
-    start, stop = _last_periods(t, period, count, stop)
-    _, averages = cycle_average(t, v, period, start, stop)
-    movement = np.ptp(averages)
-    if not movement <= tolerance:
-        raise MeasureError(f"not settled: cycle average moved {movement:.4g} "
-                           f"over the {window:.4g} s before {stop:.6g} s "
-                           f"(tolerance {tolerance:.4g})")
-    return float(averages[-1])
+
+def _movement(t, v, period, count, stops):
+    """Spread and last of the cycle averages over count periods to each stop."""
+    stops = np.asarray(stops, dtype=float)
+    edges = stops[:, None] - period * np.arange(count, -1, -1)
+    area = _integral(t, v, edges.ravel()).reshape(edges.shape)
+    averages = np.diff(area, axis=1) / period
+    return np.ptp(averages, axis=1), averages[:, -1]
+
+
+def settled_value(t, v, period, stop=None, window=20e-6, tolerance=1e-3):
+    """Cycle average of the last period, raising unless it has settled."""
+    t, v = _waveform(t, v)
+    period = _positive(period, "period")
+    count = _window_count(window, period)
+    _, stop = _last_periods(t, period, count, stop)
+    movement, last = _movement(t, v, period, count, [stop])
+    if not movement[0] <= tolerance:
+        raise Unsettled(f"not settled: cycle average moved {movement[0]:.4g} "
+                        f"over the {window:.4g} s before {stop:.6g} s "
+                        f"(tolerance {tolerance:.4g})")
+    return float(last[0])
+
+
+def settled_after(t, v, period, start, stop=None, window=20e-6,
+                  tolerance=1e-3):
+    """Time after start at which the test of settled_value is first met.
+
+    The window end is stepped in SCAN_STEPS parts of a period, beginning
+    one window after start, so no window reaches back before start.
+    """
+    t, v = _waveform(t, v)
+    period = _positive(period, "period")
+    count = _window_count(window, period)
+    start, stop = _window(t, start, stop)
+    step = period / SCAN_STEPS
+    first = start + count * period
+    steps = math.floor((stop - first) / step + COUNT_SLACK)
+    if steps < 0:
+        raise MeasureError(f"{count} periods after {start:.6g} s end after "
+                           f"the data at {stop:.6g} s")
+
+    ends = np.minimum(first + step * np.arange(steps + 1), stop)
+    movement, _ = _movement(t, v, period, count, ends)
+    met = np.flatnonzero(movement <= tolerance)
+    if met.size == 0:
+        raise Unsettled(f"not settled: cycle average moved more than "
+                        f"{tolerance:.4g} in every {window:.4g} s window "
+                        f"from {start:.6g} to {stop:.6g} s")
+    return float(ends[met[0]] - start)
+
+
+def entry_time(t, v, period, start, target, band, stop=None):
+    """Time after start until the cycle average stays within band of target."""
+    t, v = _waveform(t, v)
+    band = _positive(band, "band")
+    centres, averages = cycle_average(t, v, period, start, stop)
+    error = np.abs(averages - target)
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == error.size - 1:
+        raise Unsettled(f"never within {band:.4g} of {target:.6g}")
+
+    # Band crossing between the last period outside and the next
+    crossing = np.interp(band, error[[last + 1, last]],
+                         centres[[last + 1, last]])
+    return float(crossing - start)
 
 
 def settling_time(t, v, period, start, fraction=0.02, stop=None):
@@ -197,20 +262,13 @@ def settling_time(t, v, period, start, fraction=0.02, stop=None):
     band = fraction * abs(final)
     if not band > 0:
         raise MeasureError(f"settling band is {band:.4g} around {final:.4g}")
+    return entry_time(t, v, period, start, final, band, stop)
 
-    centres, averages = cycle_average(t, v, period, start, stop)
-    error = np.abs(averages - final)
-    outside = np.flatnonzero(error > band)
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last == error.size - 1:
-        raise MeasureError(f"never within {band:.4g} of {final:.6g}")
 
-    # Band crossing between the last period outside and the next
-    crossing = np.interp(band, error[[last + 1, last]],
-                         centres[[last + 1, last]])
-    return float(crossing - start)
+def overshoot(t, v, period, target, start, stop=None):
+    """Largest excursion of the cycle average below target, 0 if none."""
+    _, averages = cycle_average(t, v, period, start, stop)
+    return max(0.0, float(target - np.min(averages)))
 
 
 # ----------------------------------------------------------------------------
@@ -317,3 +375,47 @@ def farthest_from(t, v, target, start=None, stop=None):
     t, v = _waveform(t, v)
     inside = _inside(t, start, stop)
     return float(np.max(np.abs(v[inside] - float(target))))
+
+
+# ----------------------------------------------------------------------------
+# Input edges
+# ----------------------------------------------------------------------------
+
+def falling_edge(t, v, floor):
+    """First fall through half of the high level held before it.
+
+    The high level is the running peak rather than the first point, because
+    a uic run writes no row at 0 s and a pin behind a resistor is still
+    climbing in the first rows.
+    """
+    t, v = _waveform(t, v)
+    floor = _positive(floor, "floor")
+    high = np.maximum.accumulate(v)
+    below = np.flatnonzero((high >= floor) & (v < high / 2))
+    if below.size == 0:
+        raise MeasureError(f"no fall through half of a high level of at "
+                           f"least {floor:.4g}")
+    index = below[0]
+    level = high[index] / 2
+    return float(np.interp(level, v[[index, index - 1]],
+                           t[[index, index - 1]]))
+
+
+def rising_edge(t, v, floor, start=None):
+    """First rise through half of the final level, after start."""
+    t, v = _waveform(t, v)
+    floor = _positive(floor, "floor")
+    final = float(v[-1])
+    if not final >= floor:
+        raise MeasureError(f"final level {final:.4g} is below {floor:.4g}")
+    level = final / 2
+    start = t[0] if start is None else float(start)
+
+    rises = np.flatnonzero((t[:-1] >= start) & (v[:-1] < level)
+                           & (v[1:] >= level))
+    if rises.size == 0:
+        raise MeasureError(f"no rise through {level:.4g} after "
+                           f"{start:.6g} s")
+    index = rises[0]
+    return float(np.interp(level, v[[index, index + 1]],
+                           t[[index, index + 1]]))

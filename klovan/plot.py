@@ -9,9 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from klovan import measure
-
-PERIOD = 667e-9
+from klovan import PERIOD, measure
 
 
 def main(source, target):

@@ -2,27 +2,78 @@
 # post.py: figures of the KLOVAN macro benches
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import sys
 
 import numpy as np
 
-from klovan import measure
+from klovan import PERIOD, measure
 
-PERIOD = 667e-9
-LOGIC_HIGH = 0.6
+TARGET      = -1.6
+LOGIC_HIGH  = 0.6
+LOAD_STEP   = 4e-6
+IDLE_BAND   = 20e-3
 
-# bench events, as in the decks
-RELEASE = 1e-6
-SWAP_AT = 60e-6
-STEP_AT = 140e-6
-POWERDOWN_AT = 20e-6
+# Window flags (win_a_hi, win_a_lo, win_b_hi, win_b_lo) in each mode
+FLAGS = {
+    "a":   [0, 0, 1, 0],
+    "b":   [1, 0, 0, 0],
+    "off": [0, 0, 0, 0],
+}
+
+
+# ----------------------------------------------------------------------------
+# Tables and events
+# ----------------------------------------------------------------------------
+
+class Table(dict):
+    """Columns of one wrdata table, where a missing column is a MeasureError."""
+
+    def __init__(self, path):
+        super().__init__(measure.read_wrdata(path))
+        self.path = path
+
+    def __missing__(self, name):
+        raise measure.MeasureError(f"{self.path}: no column {name} "
+                                   f"(has {', '.join(self)})")
 
 
 def table(name):
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
-    data = measure.read_wrdata(path)
-    return data, data["time"], data["time"][-1]
+    return Table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name))
+
+
+def edge(data, name, rising, floor=LOGIC_HIGH, start=None):
+    """Time of the first edge of one saved input."""
+    time, values = data["time"], data[name]
+    try:
+        if rising:
+            return measure.rising_edge(time, values, floor, start)
+        return measure.falling_edge(time, values, floor)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{data.path}: {name}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def report(name, compute, scale=1.0, digits=3):
+    """Print one figure, or say on stderr that the run has not settled.
+
+    Only Unsettled leaves a figure out. Every other error passes on and
+    ends the script with a non-zero exit, so a missing column or a broken
+    table can never pass for a figure that has no value.
+    """
+    try:
+        value = float(compute())
+    except measure.Unsettled as error:
+        print(f"post: {name}: no value ({error})", file=sys.stderr)
+        return None
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is {value}")
+    print(f"{name} = {scale * value:.{digits}f}")
+    return value
 
 
 def regulation(time, out, start, stop):
@@ -31,28 +82,25 @@ def regulation(time, out, start, stop):
     report("t_settle_us", lambda: measure.settling_time(time, out, PERIOD, start, stop=stop), 1e6)
 
 
+def idle(time, out, span):
+    """Largest distance of a settled idle output from 0 V at the end."""
+    measure.settled_value(time, out, PERIOD)
+    return measure.farthest_from(time, out, 0.0, time[-1] - span, time[-1])
+
+
+def idle_time(time, out, start):
+    """Time after start until a settled idle output stays near 0 V."""
+    measure.settled_value(time, out, PERIOD)
+    return measure.entry_time(time, out, PERIOD, start, 0.0, IDLE_BAND)
+
+
 def bulk_current(data, time, stop):
     """Stage-1 junction current into the grounded n-well, last 20 us."""
     prefix = "@n.xdut.xcha.xcore"
-    current = lambda: data[f"{prefix}.xd1.nsg13_hv_pmos[ijd]"] + data[f"{prefix}.xd2.nsg13_hv_pmos[ijs]"]
+    current = data[f"{prefix}.xd1.nsg13_hv_pmos[ijd]"] + data[f"{prefix}.xd2.nsg13_hv_pmos[ijs]"]
     inside = time >= stop - 20e-6
-    report("ibulk1_na", lambda: measure.mean_over_periods(time, current(), PERIOD, stop - 20e-6, stop), 1e9)
-    report("ibulk1_peak_na", lambda: float(np.max(current()[inside])), 1e9)
-
-
-def report(name, compute, scale=1.0, digits=3):
-    """Print one figure, or say on stderr why there is none."""
-    try:
-        value = compute()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"post: {name}: no value ({error})", file=sys.stderr)
-        report.missing.append(name)
-        return None
-    print(f"{name} = {scale * value:.{digits}f}")
-    return value
-
-
-report.missing = []
+    report("ibulk1_na", lambda: measure.mean_over_periods(time, current, PERIOD, stop - 20e-6, stop), 1e9)
+    report("ibulk1_peak_na", lambda: np.max(current[inside]), 1e9)
 
 
 def supply_current(data):
@@ -78,80 +126,119 @@ def flags(data, at):
     return [int(np.interp(at, data["time"], data[f"v({name})"]) > LOGIC_HIGH) for name in names]
 
 
+def flags_ok(data, at, mode):
+    return float(flags(data, at) == FLAGS[mode])
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
 def steady():
-    data, time, stop = table("steady.txt")
-    out_a = data["v(out_a)"]
+    data = table("steady.txt")
+    time, stop = data["time"], data["time"][-1]
+    out_a, out_b = data["v(out_a)"], data["v(out_b)"]
+    released = edge(data, "v(pd)", rising=False)
+
     report("vout_mv", lambda: measure.settled_value(time, out_a, PERIOD, stop=stop), 1e3)
+    report("t_settled_us", lambda: measure.settled_after(time, out_a, PERIOD, released, stop), 1e6)
     report("ripple_mv", lambda: measure.ripple_pp(time, out_a, PERIOD, cycles=4, stop=stop), 1e3)
-    report("idle_mv", lambda: measure.farthest_from(time, data["v(out_b)"], 0.0, stop - 40e-6, stop), 1e3)
+    report("idle_mv", lambda: idle(time, out_b, 40e-6), 1e3)
     report("idd_ua", lambda: measure.mean_over_periods(time, supply_current(data), PERIOD,
                                                          stop - 20e-6, stop), 1e6)
     report("vstress_v", lambda: stress(data, "a"))
-    report("flags_ok", lambda: float(flags(data, stop) == [0, 0, 1, 0]), digits=0)
+    report("flags_ok", lambda: flags_ok(data, stop, "a"), digits=0)
     bulk_current(data, time, stop)
 
 
 def startup():
-    data, time, stop = table("startup.txt")
-    regulation(time, data["v(out_a)"], RELEASE, stop)
+    data = table("startup.txt")
+    time, stop = data["time"], data["time"][-1]
+    out_a = data["v(out_a)"]
+    released = edge(data, "v(pd)", rising=False)
+
+    regulation(time, out_a, released, stop)
+    report("overshoot_mv", lambda: measure.overshoot(time, out_a, PERIOD, TARGET, released, stop), 1e3)
     report("vstress_v", lambda: stress(data, "a"))
     bulk_current(data, time, stop)
 
 
 def swap():
-    data, time, stop = table("swap.txt")
-    regulation(time, data["v(out_b)"], SWAP_AT, stop)
-    report("idle_mv", lambda: measure.farthest_from(time, data["v(out_a)"], 0.0, stop - 20e-6, stop), 1e3)
-    report("flags_before_ok", lambda: float(flags(data, SWAP_AT) == [0, 0, 1, 0]), digits=0)
-    report("flags_ok", lambda: float(flags(data, stop) == [1, 0, 0, 0]), digits=0)
+    data = table("swap.txt")
+    time, stop = data["time"], data["time"][-1]
+    out_a, out_b = data["v(out_a)"], data["v(out_b)"]
+    swapped = edge(data, "v(sel)", rising=True)
+
+    regulation(time, out_b, swapped, stop)
+    report("overshoot_mv", lambda: measure.overshoot(time, out_b, PERIOD, TARGET, swapped, stop), 1e3)
+    report("t_idle_us", lambda: idle_time(time, out_a, swapped), 1e6)
+    report("idle_mv", lambda: idle(time, out_a, 20e-6), 1e3)
+    report("flags_before_ok", lambda: flags_ok(data, swapped, "a"), digits=0)
+    report("flags_ok", lambda: flags_ok(data, stop, "b"), digits=0)
     report("vstress_v", lambda: stress(data, "b"))
 
 
 def loadstep():
-    data, time, stop = table("loadstep.txt")
+    data = table("loadstep.txt")
+    time, stop = data["time"], data["time"][-1]
     out_a = data["v(out_a)"]
-    before = lambda: measure.settled_value(time, out_a, PERIOD, stop=STEP_AT)
-    ring = lambda: measure.ring_ratio(time, out_a, PERIOD, STEP_AT, stop=stop)
+    step = edge(data, "@istep[current]", rising=True, floor=LOAD_STEP / 2)
+
+    before = lambda: measure.settled_value(time, out_a, PERIOD, stop=step)
+    ring = lambda: measure.ring_ratio(time, out_a, PERIOD, step, stop=stop)
     report("vout_before_mv", before, 1e3)
     report("ring_ratio", lambda: (before(), ring()[0])[1])
     report("dip_mv", lambda: abs(ring()[1]), 1e3)
 
 
 def powerdown():
-    data, time, stop = table("powerdown.txt")
+    data = table("powerdown.txt")
+    time, stop = data["time"], data["time"][-1]
+    tap = data["v(xdut.xcha.tap)"]
+
+    # Rise after the release, because v(pd) also climbs from 0 V as a uic run starts
+    released = edge(data, "v(pd)", rising=False)
+    down = edge(data, "v(pd)", rising=True, start=released)
+    if stop - 20e-6 < down:
+        raise measure.MeasureError(f"{data.path}: pd rises at {down:.6g} s, "
+                                   "inside the last 20 us that give ipd_ua")
+
     report("ipd_ua", lambda: measure.mean_over_periods(time, supply_current(data), PERIOD,
                                                          stop - 20e-6, stop), 1e6)
     report("vout_before_mv", lambda: measure.mean_over_periods(time, data["v(out_a)"], PERIOD,
-                                                                 POWERDOWN_AT - 5e-6, POWERDOWN_AT), 1e3)
-    report("tap_min_mv", lambda: float(np.min(data["v(xdut.xcha.tap)"][time >= POWERDOWN_AT])), 1e3)
+                                                                 down - 5e-6, down), 1e3)
+    report("tap_min_mv", lambda: np.min(tap[time >= down]), 1e3)
     report("vstress_v", lambda: stress(data, "a"))
-    report("flags_ok", lambda: float(flags(data, stop) == [0, 0, 0, 0]), digits=0)
+    report("flags_ok", lambda: flags_ok(data, stop, "off"), digits=0)
 
 
 def drift():
     values = []
     for temp in ("cold", "room", "hot"):
-        data, time, _ = table(f"drift_{temp}.txt")
-        value = report(f"vout_{temp}_mv",
-                       lambda: measure.settled_value(time, data["v(out_a)"], PERIOD, stop=time[-1]), 1e3)
-        if value is not None:
-            values.append(value)
-    if len(values) == 3:
-        print(f"drift_mv = {1e3 * (max(values) - min(values)):.3f}")
+        data = table(f"drift_{temp}.txt")
+        time, out_a = data["time"], data["v(out_a)"]
+        values.append(report(f"vout_{temp}_mv", lambda: measure.settled_value(time, out_a, PERIOD), 1e3))
+    if None in values:
+        print("post: drift_mv: no value (a temperature has not settled)", file=sys.stderr)
     else:
-        print("post: drift_mv: no value (a temperature did not settle)", file=sys.stderr)
+        report("drift_mv", lambda: max(values) - min(values), 1e3)
 
 
 BENCHES = {"steady": steady, "startup": startup, "swap": swap, "loadstep": loadstep,
            "powerdown": powerdown, "drift": drift}
 
-if __name__ == "__main__":
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m klovan.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
     try:
-        BENCHES[sys.argv[1]]()
+        BENCHES[argv[1]]()
     except measure.MeasureError as error:
-        print(f"post: {error}", file=sys.stderr)
-        sys.exit(1)
+        print(f"post: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

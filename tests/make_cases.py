@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# make_cases.py: known-answer waveforms for the measurement tests
+# make_cases.py: known-answer waveforms for the measurement and bench tests
 # ----------------------------------------------------------------------------
 
 import math
@@ -9,10 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+# Run as a script from the project root, the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from klovan import PERIOD  # noqa: E402
+
 CASES = Path(__file__).resolve().parent / "cases"
 
-# Pump clock and output ripple
-PERIOD        = 1 / 1.5e6
+# Output ripple
 RIPPLE        = 4e-3
 RISE          = 0.80
 FALL          = 0.05
@@ -64,6 +67,103 @@ STRESS_NODES = {
                  (6.5e-6, -0.001), (7e-6, -0.02), (7.5e-6, -0.001)],
 }
 
+# Bench inputs, as the decks drive them
+VDD12         = 1.2
+VDD12_LOW     = 1.14
+EDGE          = 5e-9
+PIN_CLIMB     = 0.2e-9
+FIRST_ROW     = 10e-12
+FLAG_DELAY    = 30e-6
+
+# Currents out of vdd, vdd12 and vref, regulating and in power-down
+ACTIVE_CURRENT = {"i(vdd)": -25.0e-6, "i(vdd12)": -4.5e-6, "i(vref)": -1.2e-6}
+OFF_CURRENT    = {"i(vdd)": -0.21e-6, "i(vdd12)": -0.06e-6, "i(vref)": -0.02e-6}
+
+# Pump nodes at rest (n1, n2, c1, c2)
+PUMP_NODES    = {"n1": -0.8, "n2": -1.6, "c1": 0.4, "c2": 0.5}
+STRESS_WIDTH  = 0.5e-6
+
+# Stage-1 junction currents
+BULK_D1       = 0.4e-9
+BULK_D2       = 0.3e-9
+BULK_SPIKE    = 4.3e-9
+BULK_EARLY    = 9.0e-9
+BULK_EARLY_AT = 100e-6
+
+# steady
+STEADY_END    = 80e-6
+STEADY_LEVEL  = -1.6042
+STEADY_EXCESS = 25e-3
+STEADY_TAU    = 8e-6
+IDLE_LEVEL    = 3e-3
+IDLE_EXCESS   = 34e-3
+IDLE_TAU      = 10e-6
+IDLE_SLOW_TAU = 30e-6
+STEADY_STRESS = 30e-6
+
+# startup
+STARTUP_END   = 220e-6
+START_PEAK    = -1.65
+START_LEVEL   = -1.602
+START_RAMP    = 40e-6
+START_HOLD    = 40e-6
+START_RETURN  = 20e-6
+START_STRESS  = 150e-6
+
+# swap
+SWAP_END      = 300e-6
+SWAP_A_LEVEL  = -1.6021
+SWAP_A_END    = 2e-3
+SWAP_A_TAU    = 20e-6
+SWAP_B_LEVEL  = -1.595
+SWAP_B_TAU    = 15e-6
+SWAP_STRESS   = 180e-6
+
+# loadstep
+LOAD_END      = 130e-6
+LOAD_LEVEL    = -1.6031
+LOAD_STEP     = 4e-6
+LOAD_FREQ     = 80e3
+
+# powerdown
+POWERDOWN_END = 60e-6
+PD_FALL       = 1e-6
+PD_START      = -1.592
+PD_SLOPE      = -400.0
+PD_TAU        = 400e-6
+TAP_LEVEL     = 0.6
+TAP_EARLY     = 0.35
+TAP_LOW       = 0.463
+TAP_END       = 0.5
+TAP_FALL      = 10e-6
+TAP_DIP_WIDTH = 1e-6
+PD_STRESS     = 5e-6
+
+# drift
+DRIFT_END     = 80e-6
+DRIFT_EXCESS  = 10e-3
+DRIFT_TAU     = 5e-6
+
+# Bench timing as in the decks, and a set with every event moved
+BENCH_SETS = {
+    "nominal": {
+        "steady":    {"release": 1e-6},
+        "startup":   {"release": 1e-6},
+        "swap":      {"sel": 20e-6},
+        "loadstep":  {"step": 70e-6},
+        "powerdown": {"rise": 20e-6, "dip": 10e-6},
+        "drift":     {"levels": (-1.6050, -1.6010, -1.5975)},
+    },
+    "shifted": {
+        "steady":    {"release": 7e-6, "idle_tau": IDLE_SLOW_TAU},
+        "startup":   {"release": 4e-6},
+        "swap":      {"sel": 45e-6, "level": -1.612},
+        "loadstep":  {"step": 30e-6},
+        "powerdown": {"rise": 32e-6, "dip": 26e-6},
+        "drift":     {"levels": (-1.5990, -1.6085, -1.6020)},
+    },
+}
+
 
 # ----------------------------------------------------------------------------
 # Time grid and waveforms
@@ -109,9 +209,9 @@ def supply_pulse(t):
                      [0.0, 1.0, 1.0, 0.0, 0.0])
 
 
-def ring_decay(zeta=RING_ZETA):
+def ring_decay(zeta=RING_ZETA, frequency=RING_FREQ):
     """Decay rate and ring frequency of the under-damped load step."""
-    omega = 2 * math.pi * RING_FREQ
+    omega = 2 * math.pi * frequency
     return omega * zeta / math.sqrt(1 - zeta ** 2), omega
 
 
@@ -128,12 +228,228 @@ def monotonic(t):
 
 
 # ----------------------------------------------------------------------------
+# Bench tables
+# ----------------------------------------------------------------------------
+
+def bench_grid(stop, corners, step=PERIOD):
+    """Rows a step apart plus every corner, from the first step of a uic run.
+
+    A uic run writes no row at 0 s, so the tables begin at FIRST_ROW.
+    """
+    steps = np.arange(1, math.floor(stop / step) + 1) * step
+    points = np.concatenate(([FIRST_ROW, stop], steps, corners))
+    return np.unique(rounded(points[(points >= FIRST_ROW) & (points <= stop)]))
+
+
+def pwl(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def bump(t, at, height, width=STRESS_WIDTH):
+    """Triangle of width either side of at."""
+    return height * np.maximum(0.0, 1.0 - np.abs(t - at) / width)
+
+
+def bump_corners(at, width=STRESS_WIDTH):
+    return [at - width, at, at + width]
+
+
+def pd_input(t, fall, rise=None):
+    """v(pd) climbing from 0 V as a uic run starts, then released."""
+    points = [(0.0, 0.0), (PIN_CLIMB, VDD12), (fall, VDD12), (fall + EDGE, 0.0)]
+    if rise is not None:
+        points += [(rise, 0.0), (rise + EDGE, VDD12)]
+    return pwl(t, points)
+
+
+def step_input(t, at, high):
+    return pwl(t, [(0.0, 0.0), (at, 0.0), (at + EDGE, high)])
+
+
+def supplies(t, change=None):
+    """Supply currents, regulating until change and in power-down after."""
+    if change is None:
+        return {name: np.full_like(t, value) for name, value in ACTIVE_CURRENT.items()}
+    return {name: pwl(t, [(0.0, value), (change, value), (change + EDGE, OFF_CURRENT[name])])
+            for name, value in ACTIVE_CURRENT.items()}
+
+
+WINDOW_FLAGS = ("win_a_hi", "win_a_lo", "win_b_hi", "win_b_lo")
+FLAG_MODES = {"a": (0, 0, 1, 0), "b": (1, 0, 0, 0), "off": (0, 0, 0, 0)}
+
+
+def window_flags(t, before, after=None, change=None):
+    """Window flags of one mode, or of two modes either side of change."""
+    columns = {}
+    for index, name in enumerate(WINDOW_FLAGS):
+        first = VDD12 * FLAG_MODES[before][index]
+        if after is None:
+            columns[f"v({name})"] = np.full_like(t, first)
+        else:
+            second = VDD12 * FLAG_MODES[after][index]
+            columns[f"v({name})"] = pwl(t, [(0.0, first), (change, first), (change + EDGE, second)])
+    return columns
+
+
+def pump_nodes(t, channel, **bumps):
+    """Pump and clock nodes of one channel at rest, plus any bumps."""
+    prefix = f"xdut.xch{channel}"
+    names = {"n1": f"v({prefix}.xcore.n1)", "n2": f"v({prefix}.xcore.n2)",
+             "c1": f"v({prefix}.c1)", "c2": f"v({prefix}.c2)"}
+    return {names[node]: np.full_like(t, level) + bumps.get(node, 0.0)
+            for node, level in PUMP_NODES.items()}
+
+
+def bulk(t, spikes=()):
+    prefix = "@n.xdut.xcha.xcore"
+    second = np.full_like(t, BULK_D2) + sum(bump(t, at, height) for at, height in spikes)
+    return {f"{prefix}.xd1.nsg13_hv_pmos[ijd]": np.full_like(t, BULK_D1),
+            f"{prefix}.xd2.nsg13_hv_pmos[ijs]": second}
+
+
+def steady_case(release, idle_tau=IDLE_TAU, stop=STEADY_END):
+    t = bench_grid(stop, [PIN_CLIMB, release, release + EDGE, *bump_corners(STEADY_STRESS)])
+    after = np.maximum(t - release, 0.0)
+    return {"steady.txt": {
+        "time": t,
+        "v(pd)": pd_input(t, release),
+        "v(out_a)": STEADY_LEVEL + STEADY_EXCESS * np.exp(-after / STEADY_TAU),
+        "v(out_b)": IDLE_LEVEL + IDLE_EXCESS * np.exp(-t / idle_tau),
+        **supplies(t),
+        **window_flags(t, "a"),
+        **pump_nodes(t, "a", c2=bump(t, STEADY_STRESS, 1.5)),
+        "v(xdut.xcha.xdrv.rail)": np.full_like(t, 2.4),
+        **bulk(t),
+    }}
+
+
+def startup_case(release, stop=STARTUP_END):
+    hold = release + START_RAMP
+    back = hold + START_HOLD
+    level = back + START_RETURN
+    late = stop - 10e-6
+    t = bench_grid(stop, [PIN_CLIMB, release, release + EDGE, hold, back, level,
+                          *bump_corners(START_STRESS), *bump_corners(BULK_EARLY_AT),
+                          *bump_corners(late)], 2 * PERIOD)
+    return {"startup.txt": {
+        "time": t,
+        "v(pd)": pd_input(t, release),
+        "v(out_a)": pwl(t, [(0.0, 0.0), (release, 0.0), (hold, START_PEAK), (back, START_PEAK),
+                            (level, START_LEVEL), (stop, START_LEVEL)]),
+        "v(out_b)": np.zeros_like(t),
+        **supplies(t),
+        **window_flags(t, "a"),
+        **pump_nodes(t, "a", c1=bump(t, START_STRESS, 2.7)),
+        **bulk(t, [(BULK_EARLY_AT, BULK_EARLY), (late, BULK_SPIKE)]),
+    }}
+
+
+def swap_case(sel, level=SWAP_B_LEVEL, a_end=SWAP_A_END, a_tau=SWAP_A_TAU, stop=SWAP_END):
+    change = sel + FLAG_DELAY
+    stress = sel + SWAP_STRESS
+    t = bench_grid(stop, [sel, sel + EDGE, change, change + EDGE, *bump_corners(stress)], 2 * PERIOD)
+    after = np.maximum(t - sel, 0.0)
+    return {"swap.txt": {
+        "time": t,
+        "v(sel)": step_input(t, sel, VDD12),
+        "v(out_a)": a_end + (SWAP_A_LEVEL - a_end) * np.exp(-after / a_tau),
+        "v(out_b)": level * (1 - np.exp(-after / SWAP_B_TAU)),
+        **supplies(t),
+        **window_flags(t, "a", "b", change),
+        **pump_nodes(t, "b", n2=bump(t, stress, 3.8)),
+    }}
+
+
+def loadstep_case(step, stop=LOAD_END):
+    t = bench_grid(stop, [step, step + EDGE], PERIOD / 4)
+    sigma, omega = ring_decay(RING_ZETA, LOAD_FREQ)
+    after = np.maximum(t - step, 0.0)
+    swing = RING_AMPLITUDE * np.exp(-sigma * after) * np.sin(omega * after)
+    return {"loadstep.txt": {
+        "time": t,
+        "v(out_a)": LOAD_LEVEL + np.where(t > step, STEP_SHIFT + swing, 0.0),
+        "v(out_b)": np.full_like(t, IDLE_LEVEL),
+        "@istep[current]": step_input(t, step, LOAD_STEP),
+    }}
+
+
+def powerdown_case(rise, dip, stop=POWERDOWN_END):
+    low = rise + TAP_FALL
+    stress = rise + PD_STRESS
+    t = bench_grid(stop, [PIN_CLIMB, PD_FALL, PD_FALL + EDGE, rise, rise + EDGE, low,
+                          *bump_corners(dip, TAP_DIP_WIDTH), *bump_corners(stress)])
+    held = PD_START + PD_SLOPE * rise
+    tap = pwl(t, [(0.0, TAP_LEVEL), (rise, TAP_LEVEL), (low, TAP_LOW), (stop, TAP_END)])
+    return {"powerdown.txt": {
+        "time": t,
+        "v(pd)": pd_input(t, PD_FALL, rise),
+        "v(out_a)": np.where(t < rise, PD_START + PD_SLOPE * t,
+                             held * np.exp(-np.maximum(t - rise, 0.0) / PD_TAU)),
+        "v(out_b)": np.zeros_like(t),
+        **supplies(t, rise),
+        **window_flags(t, "a", "off", rise + 1e-6),
+        **pump_nodes(t, "a", n1=bump(t, stress, 2.7)),
+        "v(xdut.xcha.tap)": tap - bump(t, dip, TAP_LEVEL - TAP_EARLY, TAP_DIP_WIDTH),
+        "v(xdut.xcha.ref06)": np.full_like(t, TAP_LEVEL),
+    }}
+
+
+def drift_case(levels, stop=DRIFT_END):
+    t = bench_grid(stop, [])
+    return {f"drift_{temp}.txt": {"time": t, "v(out_a)": level + DRIFT_EXCESS * np.exp(-t / DRIFT_TAU)}
+            for temp, level in zip(("cold", "room", "hot"), levels)}
+
+
+BENCH_CASES = {"steady": steady_case, "startup": startup_case, "swap": swap_case,
+               "loadstep": loadstep_case, "powerdown": powerdown_case, "drift": drift_case}
+
+
+def bench_tables(bench, **settings):
+    """File name and columns of each table that one bench writes."""
+    return BENCH_CASES[bench](**settings)
+
+
+def flag_table():
+    """Every pattern of the four window flags at the low vdd12, 1 us each."""
+    corners = [time for index in range(1, 16) for time in (index * 1e-6, index * 1e-6 + EDGE)]
+    t = np.unique(rounded(np.concatenate(([0.0, 16e-6], corners, np.arange(16) * 1e-6 + 0.5e-6))))
+    columns = {"time": t}
+    for bit, name in enumerate(WINDOW_FLAGS):
+        levels = [VDD12_LOW * ((pattern >> (3 - bit)) & 1) for pattern in range(16)]
+        points = [(0.0, levels[0])]
+        for index in range(1, 16):
+            points += [(index * 1e-6, levels[index - 1]), (index * 1e-6 + EDGE, levels[index])]
+        columns[f"v({name})"] = pwl(t, points + [(16e-6, levels[-1])])
+    return columns
+
+
+def pair_table(larger):
+    """Channel A nodes with n1 to c1 peaking at 2 us and out_a to out_b at 6 us.
+
+    The larger pair reaches 3.9 V and the other 3.4 V. The first is raised
+    through c1, the second through out_b.
+    """
+    t = np.unique(rounded(np.concatenate((np.arange(21) * 0.5e-6, bump_corners(2e-6),
+                                          bump_corners(6e-6)))))
+    height = {"n1_c1": 3.4, "out_other": 3.4}
+    height[larger] = 3.9
+    c1 = bump(t, 2e-6, height["n1_c1"] - (PUMP_NODES["c1"] - PUMP_NODES["n1"]))
+    return {
+        "time": t,
+        **pump_nodes(t, "a", c1=c1),
+        "v(out_a)": np.full_like(t, -1.6),
+        "v(out_b)": bump(t, 6e-6, height["out_other"] - 1.6),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Writing
 # ----------------------------------------------------------------------------
 
 def table(names, columns):
     """The text of ngspice's wrdata with wr_singlescale and wr_vecnames."""
-    header = (" " + "".join(f"{name:<16}" for name in names))[:-1]
+    header = (" " + "".join(f"{name:<15} " for name in names))[:-1]
     rows = ["".join(f"{value: .8e} " for value in row)
             for row in np.column_stack(columns)]
     return "\n".join([header] + rows) + "\n"
@@ -196,17 +512,44 @@ def cases():
     files["short.txt"] = "".join(good[:2])
     files["noheader.txt"] = "".join(good[1:])
 
+    # Post-processing inputs
+    files["flags.txt"] = columns_text(flag_table())
+    files["pairs_n1_c1.txt"] = columns_text(pair_table("n1_c1"))
+    files["pairs_out_other.txt"] = columns_text(pair_table("out_other"))
+
+    # Bench tables, one folder a set
+    for folder, benches in BENCH_SETS.items():
+        for bench, settings in benches.items():
+            for name, columns in bench_tables(bench, **settings).items():
+                files[f"{folder}/{name}"] = columns_text(columns)
+        files[f"{folder}/README"] = (
+            f"These bench tables ({folder} set) are generated by "
+            "tests/make_cases.py and must not be edited by hand.\n")
+
     files["README"] = ("These waveform tables are generated by "
                        "tests/make_cases.py and must not be edited by hand.\n"
                        "Run `python3 tests/make_cases.py` to write them again.\n")
     return files
 
 
-def write_cases(folder=CASES):
+def columns_text(columns):
+    return table(list(columns), list(columns.values()))
+
+
+def write_tables(folder, tables):
+    """Write bench tables, as bench_tables gives them, into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for name, columns in tables.items():
+        (folder / name).write_text(columns_text(columns))
+
+
+def write_cases(folder=CASES):
+    folder = Path(folder)
     for name, text in cases().items():
-        (folder / name).write_text(text)
+        path = folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
 
 
 if __name__ == "__main__":

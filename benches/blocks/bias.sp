@@ -22,34 +22,72 @@ xml2   ib2  ib2  la2  la2  sg13_hv_pmos  w=5u  l=10u  ng=5
 xml3   ib3  ib3  la3  la3  sg13_hv_pmos  w=5u  l=10u  ng=5
 xml4   ib4  ib4  la4  la4  sg13_hv_pmos  w=5u  l=10u  ng=5
 
-.tran 20n 300u
+* The 5 ns step limit keeps the trapezoidal ringing of the ammeter currents
+* near 1 %. At 20 ns it reached 20 % and crossed 0.9 uA for some 16 us.
+.tran 5n 300u
 
 .control
 run
-meas tran ib_ea_a_ua  avg i(vl1) from=180u to=200u
-meas tran ib_ea_b_ua  avg i(vl2) from=180u to=200u
-meas tran ib_win_a_ua avg i(vl3) from=180u to=200u
-meas tran ib_win_b_ua avg i(vl4) from=180u to=200u
-meas tran idd_on_ua   avg i(vblk) from=180u to=200u
-meas tran idd_pd_na   avg i(vblk) from=280u to=300u
-meas tran ild_pd_na   avg i(vl3) from=280u to=300u
-meas tran t_up        when i(vl3)=0.9u rise=1
-let  ib_ea_a  = ib_ea_a_ua*1e6
-let  ib_ea_b  = ib_ea_b_ua*1e6
-let  ib_win_a = ib_win_a_ua*1e6
-let  ib_win_b = ib_win_b_ua*1e6
-let  idd_on   = idd_on_ua*1e6
-let  idd_pd   = idd_pd_na*1e9
-let  ild_pd   = ild_pd_na*1e9
-let  t_start  = (t_up-20u)*1e6
-echo "ib_ea_a_ua = $&ib_ea_a"
-echo "ib_ea_b_ua = $&ib_ea_b"
-echo "ib_win_a_ua = $&ib_win_a"
-echo "ib_win_b_ua = $&ib_win_b"
-echo "idd_bias_ua = $&idd_on"
-echo "idd_pd_na = $&idd_pd"
-echo "iload_pd_na = $&ild_pd"
-echo "t_start_us = $&t_start"
+
+* ----------------------------------------------------------------------------
+* Settled currents, on and off
+* ----------------------------------------------------------------------------
+
+meas tran iea_a   avg i(vl1) from=180u to=200u
+meas tran iea_b   avg i(vl2) from=180u to=200u
+meas tran iwin_a  avg i(vl3) from=180u to=200u
+meas tran iwin_b  avg i(vl4) from=180u to=200u
+meas tran idd_on  avg i(vblk) from=180u to=200u
+meas tran idd_off avg i(vblk) from=280u to=300u
+meas tran ild_off avg i(vl3) from=280u to=300u
+
+let ib_ea_a_ua   = iea_a*1e6
+let ib_ea_b_ua   = iea_b*1e6
+let ib_win_a_ua  = iwin_a*1e6
+let ib_win_b_ua  = iwin_b*1e6
+let idd_bias_ua  = idd_on*1e6
+let idd_pd_na    = idd_off*1e9
+let iload_pd_na  = ild_off*1e9
+echo "ib_ea_a_ua = $&ib_ea_a_ua"
+echo "ib_ea_b_ua = $&ib_ea_b_ua"
+echo "ib_win_a_ua = $&ib_win_a_ua"
+echo "ib_win_b_ua = $&ib_win_b_ua"
+echo "idd_bias_ua = $&idd_bias_ua"
+echo "idd_pd_na = $&idd_pd_na"
+echo "iload_pd_na = $&iload_pd_na"
+
+* ----------------------------------------------------------------------------
+* Start-up time to 0.9 uA
+* ----------------------------------------------------------------------------
+
+* The start-up device kicks the outputs past 0.9 uA for some tens of
+* nanoseconds before the loop has started, so the time is taken at the last
+* rising crossing before the settled window. A bias that is not below 0.9 uA
+* before on, or not above it in the settled window, has not started and gets
+* no time.
+let half = v(vdd33)[0]/2
+meas tran t_on when v(on)=$&half rise=1
+meas tran ipre_a  max i(vl1) from=10u to=19.9u
+meas tran ipre_b  max i(vl2) from=10u to=19.9u
+meas tran ipre_wa max i(vl3) from=10u to=19.9u
+meas tran ipre_wb max i(vl4) from=10u to=19.9u
+meas tran imin_a  min i(vl1) from=180u to=200u
+meas tran imin_b  min i(vl2) from=180u to=200u
+meas tran imin_wa min i(vl3) from=180u to=200u
+meas tran imin_wb min i(vl4) from=180u to=200u
+compose before values $&ipre_a $&ipre_b $&ipre_wa $&ipre_wb
+compose settled values $&imin_a $&imin_b $&imin_wa $&imin_wb
+if vecmax(before) < 0.9u and vecmin(settled) > 0.9u
+  meas tran tup_a  when i(vl1)=0.9u rise=last from=$&t_on to=180u
+  meas tran tup_b  when i(vl2)=0.9u rise=last from=$&t_on to=180u
+  meas tran tup_wa when i(vl3)=0.9u rise=last from=$&t_on to=180u
+  meas tran tup_wb when i(vl4)=0.9u rise=last from=$&t_on to=180u
+  compose reached values $&tup_a $&tup_b $&tup_wa $&tup_wb
+  let t_start_us = (vecmax(reached) - t_on)*1e6
+  echo "t_start_us = $&t_start_us"
+else
+  echo "bias not started: no start-up time"
+end
 .endc
 
 .end

@@ -12,8 +12,8 @@ vs12   vdds12 0      {vdd12}
 
 * 1.5 MHz, 50 % duty
 vclk   clks   0      pulse(0 {vdd12} 100n 5n 5n 328.33n 666.67n)
-vpd    pds    0      pwl(0 {vdd12} 1.0u {vdd12} 1.005u 0 5u 0 5.005u {vdd12})
-vsel   sels   0      pwl(0 0 3u 0 3.005u {vdd12} 4.2u {vdd12} 4.205u 0)
+vpd    pds    0      pwl(0 {vdd12} 1.0u {vdd12} 1.005u 0 12u 0 12.005u {vdd12})
+vsel   sels   0      pwl(0 0 8u 0 8.005u {vdd12} 9.2u {vdd12} 9.205u 0)
 rclk   clks   clk    1k
 rpd    pds    pd     1k
 rsel   sels   sel    1k
@@ -43,7 +43,7 @@ c10    onhb  0  100f
 
 .control
 save v(clk) v(ph1) v(ph2) v(en_a) v(en_b) v(ph1h) v(ph2h) v(enah) v(enbh) v(onh) v(vdd33) v(vdd12) i(vl12) i(vs12)
-tran 0.2n 5.8u
+tran 0.2n 12.8u
 let lo12 = v(vdd12)[0]*0.1
 let lo33 = v(vdd33)[0]*0.1
 
@@ -72,10 +72,10 @@ meas tran bbm_ba trig v(enbh) val=$&lo33 fall=1 targ v(enah) val=$&lo33 rise=2
 
 meas tran ph_pd1 max v(ph1h) from=0.3u to=1.0u
 meas tran ph_pd2 max v(ph2h) from=0.3u to=1.0u
-meas tran ph_pd3 max v(ph1h) from=5.2u to=5.8u
-meas tran ph_pd4 max v(ph2h) from=5.2u to=5.8u
-meas tran en_pd max v(enah) from=5.2u to=5.8u
-meas tran on_pd max v(onh) from=5.2u to=5.8u
+meas tran ph_pd3 max v(ph1h) from=12.2u to=12.8u
+meas tran ph_pd4 max v(ph2h) from=12.2u to=12.8u
+meas tran en_pd max v(enah) from=12.2u to=12.8u
+meas tran on_pd max v(onh) from=12.2u to=12.8u
 meas tran i12_run avg i(vl12) from=1.6u to=2.933u
 meas tran i12s_run avg i(vs12) from=1.6u to=2.933u
 meas tran i12_pd avg i(vl12) from=0.3u to=1.0u
@@ -94,6 +94,8 @@ let deadtime_ph1_to_ph2_ns = vecmin(d33r)*1e9
 let deadtime_ph2_to_ph1_ns = vecmin(d33f)*1e9
 let ph1_high_ns = wph1*1e9
 let bbm_min_ns = vecmin(bbm)*1e9
+meas tran en_wait trig v(onh) val=$&lo33 rise=1 targ v(enah) val=$&lo33 rise=1
+let enable_wait_us = en_wait*1e6
 let phase_pd_max_v = vecmax(phpd)
 let enable_pd_max_v = vecmax(enpd)
 let i12_run_ua = -i12_run*1e6
@@ -101,6 +103,7 @@ let i12_shifters_run_ua = -i12s_run*1e6
 let i12_pd_na = -i12_pd*1e9
 let i12_shifters_pd_na = -i12s_pd*1e9
 echo "deadtime12_min_ns = $&deadtime12_min_ns"
+echo "enable_wait_us = $&enable_wait_us"
 echo "deadtime_min_ns = $&deadtime_min_ns"
 echo "deadtime_ph1_to_ph2_ns = $&deadtime_ph1_to_ph2_ns"
 echo "deadtime_ph2_to_ph1_ns = $&deadtime_ph2_to_ph1_ns"

@@ -66,8 +66,10 @@ let tpdb_rise_ns   = tpdb_rise*1e9
 let tpdb_fall_ns   = tpdb_fall*1e9
 let istatic_high_na = -(i33_high + i12_high)*1e9
 let istatic_low_na  = -(i33_low + i12_low)*1e9
-let out_unpowered_v = vecmax(vout_ramp, vout_op)
-let outb_unpowered_v = vecmin(voutb_ramp, voutb_op)
+compose out_both  values $&vout_ramp $&vout_op
+compose outb_both values $&voutb_ramp $&voutb_op
+let out_unpowered_v = vecmax(out_both)
+let outb_unpowered_v = vecmin(outb_both)
 echo "tpd_rise_ns = $&tpd_rise_ns"
 echo "tpd_fall_ns = $&tpd_fall_ns"
 echo "tpd_skew_ns = $&tpd_skew_ns"

@@ -17,6 +17,8 @@ XC c1 c2 out other vref on tap ref06 thr_hi thr_lo vdd33 0 klovan_core
 
 .control
 tran 2n 105u
+
+* one point a step, the last 7 periods before the next step
 let k = 1
 while k <= 7
   let t2 = k*15u - 0.333u
@@ -26,12 +28,21 @@ while k <= 7
   meas tran vrail avg v(xd.rail) from=$&t1 to=$&t2
   meas tran vn1max max v(xc.n1) from=$&t1 to=$&t2
   let ctl = 0.5 + 0.1*k
-  echo "point = $&ctl iout_ua = $&iout idd = $&idd vrail = $&vrail n1max = $&vn1max"
+  let iout_ua = -iout*1e6
+  let idd_ua = -idd*1e6
+  echo "at ctrl $&ctl V"
+  echo "iout_ua = $&iout_ua"
+  echo "idd_ua = $&idd_ua"
+  echo "rail_v = $&vrail"
+  echo "n1_max_v = $&vn1max"
   let k = k + 1
 end
+
 meas tran vstart find v(start) at=100u
-meas tran tapv find v(tap) at=100u
-meas tran ref06v find v(ref06) at=100u
-print vstart tapv ref06v
+meas tran vtap find v(tap) at=100u
+meas tran vref06 find v(ref06) at=100u
+echo "start_v = $&vstart"
+echo "tap_v = $&vtap"
+echo "ref06_v = $&vref06"
 .endc
 .end
