@@ -33,7 +33,7 @@ meas tran vout_end_v avg v(out) from=150u to=160u
 meas tran vout_min_v min v(out) from=1u to=160u
 meas tran rail_max_v max v(xd.rail) from=1u to=160u
 meas tran t_cross_s when v(out)=-1.568 fall=1
-meas tran t_release_s when v(hold)=1.5 fall=1
+meas tran t_release_s when v(hold)=1.5 fall=last
 let overshoot_mv = -1000*(vout_min_v + 1.6)
 let t_cross_us = 1e6*t_cross_s
 let t_release_us = 1e6*t_release_s
