@@ -44,18 +44,8 @@ xds2    seld     selr     vdd12    vss   sg13g2_inv_1
 xisel   selb     sel      vdd12    vss   sg13g2_inv_1
 xiseld  seldb    seld     vdd12    vss   sg13g2_inv_1
 
-* release delay
-* The enables follow a power-down release about 3 us after on, once the
-* reference strings have settled. An enable that came first would see
-* ref06 near 0 V and drive the pump at full current.
-xdp1    pdn      pd       vdd12    vss   sg13g2_inv_1
-xrp     pdn      pdr      vss            rhigh  w=0.5u l=510u    $ 1.5 MOhm
-xcpd    pdr      vss      cap_cmim w=45u l=45u                   $ 3 pF, 4.5 us
-xdp2    pdd      pdr      vdd12    vss   sg13g2_inv_1
-xorp    pde      pd       pdd      vdd12 vss   sg13g2_or2_1
-
-xnena   enai     pde      sel      seld  vdd12 vss sg13g2_nor3_1
-xnenb   enbi     pde      selb     seldb vdd12 vss sg13g2_nor3_1
+xnena   enai     pd       sel      seld  vdd12 vss sg13g2_nor3_1
+xnenb   enbi     pd       selb     seldb vdd12 vss sg13g2_nor3_1
 xbena   en_a     enai     vdd12    vss   sg13g2_buf_1
 xbenb   en_b     enbi     vdd12    vss   sg13g2_buf_1
 
@@ -82,7 +72,5 @@ xcw5    ph2      vss      cparasitic c=5f
 xcw6    en_a     vss      cparasitic c=5f
 xcw7    en_b     vss      cparasitic c=5f
 xcw8    on       vss      cparasitic c=5f
-xcw11   pdr      vss      cparasitic c=2f
-xcw12   pde      vss      cparasitic c=3f
 
 .ends klovan_clkgen

@@ -64,5 +64,6 @@ XW5  vq vss cparasitic c=5f
 
 XI3  enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
 XI4  enb en vdd33 vdd33 sg13_hv_pmos w=0.5u l=0.5u
+XOFF ctrl enb vss vss sg13_hv_nmos w=0.5u l=0.5u       $ transconductor off when disabled
 
 .ends klovan_ea

@@ -9,11 +9,12 @@ KLOVAN design review
 1. Findings of the plan review
 ==============================
 
-The plan was reviewed before design by readers who had no part in it, and
-each finding below was worked as a concrete case by hand. The table gives the
-failing case, its severity, the fix now in the design, and the test or run that
-covers it in release 0.1. Bench names refer to signoff/klovan.toml, and a
-figure named with a run comes from that run on the schematic.
+The plan was reviewed before design by readers who had no part in it. The
+table gives each failing case, its severity, the fix in the design, and the
+test or run that covers it. Bench names refer to signoff/klovan.toml. Macro
+figures come from the CI run of commit @CI@ and block figures from runs of
+each block bench at tt, ss_cold, ss_hot and ff_cold on commit 99b924d, all on
+the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -29,138 +30,235 @@ figure named with a run comes from that run on the schematic.
        (0, 0), in window, for an output at 0 V. Always-on windows and bias
        broke the power-down current.
      - blocks
-     - A fifth level shifter carries on = !pd to the bias, both windows, and
+     - A fifth level shifter carries on = !pd to the bias, both windows and
        the string switches. en_a and en_b switch only amplifier and driver.
-     - Flags in all three modes: steady (A regulating, B clamped) reads
-       (0, 0, 1, 0) at tt, swap reads (1, 0, 0, 0) after the swap and
-       (0, 0, 1, 0) before it, powerdown reads (0, 0, 0, 0) with ipd_ua
-       0.315 uA at tt. Row window_flags at every corner.
+     - Flags in all three modes: steady reads (0, 0, 1, 0), swap reads
+       (0, 0, 1, 0) before and (1, 0, 0, 0) after the swap, powerdown reads
+       (0, 0, 0, 0). Row window_flags at every corner, powerdown_current at
+       tt (@ipd@ uA).
    * - DR-2
      - Runs with only the output set by .ic start with the loop open, and a
        run stopped before it settles reports the start-up transient as the
        offset.
      - blocks
-     - Every run starts with the output at -1.600 V and releases pd, so the
-       enable path sets the control node. The measurement gives no value when
-       the cycle-averaged output moved more than 1 mV in the last 20 us.
-     - tests/test_measure.py feeds an unsettled waveform to settled_value and
-       every figure built on it, and expects an error. Rows vout_active,
-       vout_mc and vout_mc_sigma use it.
+     - steady, loadstep, swap, powerdown and drift start channel A near its
+       final state (output, rail, flying capacitors, compensation node) and
+       release pd at 1 us; startup starts at 0 V on purpose. The measurement
+       gives no value when the cycle average moved more than 1 mV in the last
+       20 us.
+     - tests/test_measure.py and tests/test_post.py feed unsettled waveforms
+       and expect no value. Rows vout_active, vout_mc and vout_mc_sigma;
+       steady prints t_settled_us.
    * - DR-3
      - The pump is current-fed, so the plant is R_L C_L with an integrator
        above it, and a transconductor limited by the amplifier's span starves
        start-up at ss_cold.
      - blocks
-     - Loop set on the current-fed plant: degenerated input pair (about 4 uS),
-       R_z 3.6 MOhm, C_c 5 pF, transconductor of 10 um by 1 um with 10 kOhm
-       degeneration and a 1:6 mirror.
-     - Row stability (loadstep) at every corner, listed in signoff/pending
-       because ss_hot does not settle before the step and ff_cold stopped
-       with a convergence failure. Bench blk_pump at ss_cold draws 85 uA
-       from vdd33 at ctrl 1.2 V, about 71 uA of series current, against the
-       100 uA asked. The amplifier's real span at ss_cold has not been
-       measured, so the finding stays open in signoff/pending.
+     - Loop set on the current-fed plant (section 2, DR-14 and DR-17). The
+       rail clamp takes what the pump cannot use, so start-up does not rest
+       on the series current.
+     - blk_drive: 60.4 to 62.1 uA of series current at ss_cold with ctrl at
+       the top of the amplifier's span (1.96 V), against the 100 uA asked, so
+       the item stays in signoff/pending (series_current). Start-up at
+       ss_cold reaches 2 % in @startup_sc@ us (row startup).
    * - DR-4
      - At enable the amplifier slews from off and winds up its compensation
-       node, which costs time and an overshoot that decays slowly.
+       node.
      - blocks
-     - ctrl and the compensation node are held on a replica of the
-       transconductor's gate for about 8 us after enable, and two NMOS diodes
-       clamp ctrl just past full drive.
-     - Bench blk_loop (tt, run before the clock drivers' wells moved to
-       vdd33) starts a channel at -1.600 V: start value 0.694 V
-       against 0.655 V settled, 46 mV overshoot, settled at -1.606 V within
-       100 us. Rows startup and startup_swap at every corner (tt 136 us and
-       85 us, ss_hot 109 us and 105 us), both in signoff/pending because
-       their ff_cold runs stopped on convergence. The clamp does
-       not stop the compensation node from winding up during a start from
-       0 V, which gives about 230 mV of overshoot at tt (bench blk_ea);
-       this is listed in signoff/pending.
+     - Start hold on the window flag and anti-windup clamp (DR-18).
+     - Rows startup and startup_overshoot at every corner.
    * - DR-5
      - A stiff clamp at ss_cold needs more pump current to be beaten at a
        swap than the pump gives, so the swap stalls.
      - blocks
-     - A 12 MOhm divider injects about 0.1 uA into the idle output, and a
-       weak clamp (w = 0.5 um, l = 2 um) holds it.
-     - Rows idle (steady) and startup_swap (swap) at every corner; steady at
-       tt gives idle_mv 4.9 mV. The planted fault clamp_own_gate (the clamp's
-       gate on its own output) moves no row: idle stays at 5.5 to 8.0 mV,
-       because the stopped pump's diodes hold the idle output near 0 V. It is
-       listed in signoff/pending as a fault not caught. The old output returns to 0 V more slowly than the
-       planned 80 us (KLOVAN design failures met, section 9).
+     - A 12 MOhm divider, and a clamp sized on the swap at the slow corners
+       (DR-12, DR-19).
+     - Rows idle, startup_swap and swap_idle_time at every corner.
    * - DR-6
      - The rail pole was stated without a derivation, and it moves with load
        and corner.
      - margin
-     - Crossover kept below a quarter of the rail pole at both loads.
-     - Row stability at every corner. No small-signal derivation of the rail
-       pole has been run in this release.
+     - Rail pole derived from the pump's incremental conductance at both
+       loads.
+     - blk_rail: 643 to 818 kHz at 4 uA and 862 to 1197 kHz at 8 uA over the
+       four corners (15.2 pF at tt). The loop's crossover (about 50 kHz)
+       lies below a tenth of the lowest.
    * - DR-7
      - Node n1 rises about one diode drop above the grounded n-wells of D1
        and D2 each period and injects into the substrate, which the models
        do not show.
      - risk
-     - Stage 1 drawn in its own well with a substrate-tie ring.
-     - steady and startup print the mean and peak junction current of the
-       stage-1 devices into their n-wells over the last 20 us (ibulk1_na,
-       ibulk1_peak_na), as far as the kit's junction models show it: 0.014 nA
-       mean at tt and 6.2 nA mean, 16 nA peak at ss_hot (bench steady). The
-       substrate current that the models do not show waits for the drawn
-       core, listed in signoff/pending.
+     - Stage 1 is to be drawn in its own well with a substrate-tie ring when
+       the core is drawn. Nothing is drawn yet.
+     - steady and startup print the stage-1 junction current (ibulk1_na,
+       ibulk1_peak_na): @ibulk@. The drawn core stands in signoff/pending.
    * - DR-8
      - D2 sees about 3.4 V at ss_cold in regulation, above the 3.3 V rating.
      - risk
      - The benches record the largest voltage across a device pair of the
        pump and clamp (vstress_v).
-     - steady, startup, swap and powerdown print vstress_v. Steady gives
-       3.81 V at tt and 3.92 V at ss_cold, and startup 4.45 V at tt and
-       4.37 V at ss_cold, so the excess over 3.3 V is real and is recorded
-       for the datasheet.
+     - steady gives @vstress_steady@, and startup @vstress_startup@. The
+       excess over 3.3 V is recorded for the datasheet.
    * - DR-9
      - The CI budget was counted without the strings, dividers and valid
        bench lengths.
      - blocks CI
-     - The CPU cost per simulated microsecond is measured on the macro.
-     - README, section 4: 3.76 CPU s per simulated us at ss_cold, and the
-       whole CI at 569 CPU minutes and 81 minutes on 8 cores, 4.7 times the
-       120 CPU minute budget.
+     - The CPU cost is measured on the macro and written in the README.
+     - README, section 4.
 
-2. Findings of the second review
-================================
+2. Findings of the review of the first macro
+============================================
 
-The second review read the plan and the specification only. Its cases are
+The first macro was read and simulated at a design review by a reviewer who
+had no part in it. The table below gives its findings with the repairs made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-10
+     - The amplifier's load ran near triode (ctrl 0.63 V against d1 at
+       1.39 V at ss_hot), which cost gain and 32 mV at the output.
+     - blocks
+     - Self-cascode load near weak inversion, input pair of 40 um by 4 um,
+       narrow transconductor (2 um by 2 um with 40 kOhm), so ctrl regulates
+       within 0.1 V of d1. The ctrl clamp, whose leakage loaded ctrl at hot,
+       was removed.
+     - blk_ea_dc at the regulating ctrl: 67.7, 66.4, 62.7 and 70.5 dB, input
+       offset under 0.03 mV (tt, ss_cold, ss_hot, ff_cold). ctrl 0.85 to
+       0.95 V against d1 0.91 to 0.98 V. Rows vout_active and vout_mc.
+   * - DR-11
+     - Unlimited start-up drive: the rail reached vdd33, n1 and n2 rose over
+       1 V above the grounded wells, and D2 saw 4.2 to 4.8 V.
+     - blocks, reliability
+     - Rail clamp (two PMOS diodes driving an NMOS shunt, knee near 2.3 V at
+       tt and 2.55 V at ss_cold); the series current keeps the mirror's full
+       value.
+     - blk_ea: rail at most 2.57 to 2.77 V during start-up. startup prints
+       vstress_v and the stage-1 junction current at every corner.
+   * - DR-12
+     - The clamp was too weak to clear the old output after a swap.
+     - blocks
+     - Clamp of 4 um by 2 um, eight times the first.
+     - blk_swap: the old output is within 20 mV of 0 V 133 to 178 us after
+       the swap. Rows swap_idle and swap_idle_time at every corner.
+   * - DR-13
+     - The idle row could not fail: the idle output started at 0 V and was
+       read before it settled.
+     - blocks
+     - The idle output starts at its open level (+37 mV), and idle_mv carries
+       the settling test.
+     - Row idle; planted fault clamp_own_gate aimed at it (see signoff/pending
+       for its state).
+   * - DR-14
+     - The slow closed-loop pole near the R_z C_c zero left a 21 to 27 us
+       tail, so runs did not settle within 100 us at the slow corners.
+     - blocks
+     - R_z 3.6 MOhm and C_c 3.5 pF with a 16 to 19 uS input pair put the
+       zero near a quarter of the crossover. A 0.3 pF capacitor across the
+       lower divider cancels the pole of the 2 MOhm tap.
+     - steady prints t_settled_us (@tsettled@). Rows vout_active, vout_mc
+       and stability.
+   * - DR-15
+     - D2 in regulation exceeds the 3.3 V rating, and the start-up added up
+       to 4.8 V.
+     - reliability
+     - The rail clamp keeps the start-up near the regulated stress.
+     - vstress_v in steady and startup at every corner (DR-8).
+   * - DR-16
+     - The whole CI took 569 CPU minutes at a 1 ns step.
+     - blocks CI
+     - Benches start near their final state and are as long as their figures
+       need. The step limit is unchanged in this release.
+     - README, section 4.
+
+3. Findings of the review of the revised plan
+=============================================
+
+The revised plan was read by one more reviewer. Its findings and their
+coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-17
+     - A 25 kHz crossover leaves 6.9 mV at 40 us after a 4 uA step.
+     - blocks
+     - Crossover near 50 kHz with the zero near a quarter of it.
+     - Row stability at every corner. The step is at 70 us, so the run
+       before it can settle at the slow corners.
+   * - DR-18
+     - A hold released by the rail alone winds up; holding ctrl starves the
+       rail.
+     - blocks
+     - Only the compensation node is held, on the replica, while the window's
+       hi flag (a new 3.3 V output hold of klovan_window, a new input hold
+       of klovan_ea) reads the output outside -1.450 V. A weak clamp keeps
+       the node below the replica plus about 0.3 V, so the 8 uA load is not
+       touched. The enables follow a power-down release by 3 to 6 us, so the
+       amplifier never sees an unsettled ref06.
+     - blk_ea overshoot 22.5, 5.2, 19.6 and 28.9 mV. Rows startup_overshoot
+       and swap_overshoot (50 mV) at every corner.
+   * - DR-19
+     - The pump's 90 kOhm source resistance could stall the new channel
+       against a four-times clamp.
+     - margin
+     - Clamp sized on the swap at ss_cold and ss_hot. The rail decoupling
+       stays at 15 pF, because the swap completes without more.
+     - blk_swap: new output within 2 % 87 to 108 us after the swap. Row
+       startup_swap.
+   * - DR-20
+     - A 240 us swap bench gave no value for the old output.
+     - blocks
+     - swap lasts 300 us with sel at 20 us and prints t_idle_us.
+     - Own row swap_idle_time, at most 250 us, which the self-test waits.
+   * - DR-21
+     - The CI estimate left out runs.
+     - blocks CI
+     - Every run is counted.
+     - README, section 4.
+
+4. Cases of the second reader
+=============================
+
+The second reader worked the plan and the specification only. Its cases are
 below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 10 54
+   :widths: 6 28 8 20 38
 
    * - Case
      - Failing case
-     - State
-     - Fix and coverage
+     - Severity
+     - Fix
+     - Test or run
    * - R2-1
      - After regulation, power-down opened the divider's vref switch, and the
-       whole divider with the amplifier and window gates followed the output
-       below 0 V.
-     - fixed
-     - Both dividers are tied to vref permanently, and only the strings are
-       switched. The powerdown bench starts regulated, raises pd at 20 us,
-       and prints vstress_v and the lowest tap voltage after power-down
-       (tap_min_mv 463 mV at tt).
+       divider with the amplifier and window gates followed the output below
+       0 V.
+     - blocks
+     - Both dividers stay on vref, and only the strings are switched.
+     - powerdown prints tap_min_mv (@tapmin@ mV at tt).
    * - R2-2
-     - The rows set on extracted transistors (vout_active, ripple, idle) are
-       judged on the schematic, and layout coupling into the 2 MOhm tap
-       could raise ripple unseen.
-     - not built yet
-     - From release 0.2, steady runs at every corner on the macro with the
-       extracted core in both channels, and those rows are held to it. The
-       case is listed in signoff/pending.
+     - The rows set on extracted transistors are judged on the schematic.
+     - blocks
+     - Not built yet.
+     - Listed in signoff/pending (extracted_rows, drawn_core).
    * - R2-3
      - No bench measured the window trip points.
-     - fixed
-     - Bench window sweeps the output from -1.2 V to -2.0 V and back with
-       core, bias and window on transistors. Rows window_trip_hi and
-       window_trip_lo hold the mean trip points within 25 mV of -1.450 V and
-       -1.750 V at every corner (tt: -1456.6 mV and -1745.5 mV, and within
-       1.2 mV of those at ss_cold, ss_hot and ff_cold).
+     - margin
+     - Bench window sweeps the output from -1.2 V to -2.0 V and back.
+     - Rows window_trip_hi and window_trip_lo: -1456.5 to -1455.5 mV and
+       -1746.3 to -1745.5 mV over the four corners.

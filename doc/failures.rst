@@ -126,13 +126,13 @@ The first amplifier's NMOS load (2 um by 40 um) ran with about 0.6 V of
 overdrive, so its diode d1 sat at 1.30 V (ss_cold) and 1.34 V (ss_hot) while
 ctrl regulated at 0.77 and 0.63 V. The output device left saturation, and a
 DC sweep of the amplifier with the transconductor as its load gave a largest
-gain of 33 dB at ss_hot and 45 dB at tt. The load is now a self-cascode of
+gain of 33 dB at ss_hot and 45 dB at tt (working copy). The load is now a self-cascode of
 wide devices near weak inversion (8 um by 40 um under 32 um by 4 um), and the
 transconductor is a narrow 2 um by 2 um device with 40 kOhm of rhigh
 degeneration, so ctrl regulates within 0.1 V of d1. The cause of the low
 gain at hot was also the ctrl clamp of two NMOS diodes, whose leakage loaded
-ctrl, and it was removed. Bench blk_ea_dc gives the gain and offset at the
-regulating ctrl at every corner.
+ctrl, and it was removed. Bench blk_ea_dc now gives 67.7, 66.4, 62.7 and
+70.5 dB at the regulating ctrl (tt, ss_cold, ss_hot, ff_cold, commit 99b924d).
 
 11. Loop too slow with a strong-inversion input pair
 =====================================================
@@ -149,7 +149,7 @@ quarter of the crossover.
 
 The wider input pair loads the 2 MOhm tap of the divider with about 0.5 pF,
 a pole near 140 kHz. At ss_cold the loop then oscillated without end at
-about 50 kHz and 25 mV peak (bench blk_loop, ss_cold). A 0.3 pF cap_cmim
+about 50 kHz and 25 mV peak (bench blk_loop on a working copy, ss_cold). A 0.3 pF cap_cmim
 across the lower eleven units of the divider cancels the pole, and the same
 run settles.
 
@@ -159,10 +159,11 @@ run settles.
 The start hold now keeps cz on the replica until the window reads the output
 inside -1.450 V. After the release the ramp still carries the output past the
 target, and with the rail free to reach 2.6 V the overshoot was 51 mV at tt
-and 58 mV at ss_cold (bench blk_ea). A weak clamp keeps cz below the replica
+and 58 mV at ss_cold (bench blk_ea on a working copy). A weak clamp keeps cz below the replica
 plus about 0.3 V, and the rail clamp (two PMOS diodes driving an NMOS shunt)
-holds the rail near 2.5 V during the ramp. The overshoot is now 22 mV at tt,
-5 mV at ss_cold, 19 mV at ss_hot and 28 mV at ff_cold (bench blk_ea). A
+holds the rail near 2.5 V during the ramp. The overshoot is now 22.5 mV at
+tt, 5.2 mV at ss_cold, 19.6 mV at ss_hot and 28.9 mV at ff_cold (bench blk_ea,
+commit 99b924d). A
 tighter cz clamp loaded the amplifier in regulation, because the 8 uA load
 needs ctrl up to 0.25 V above the replica (ss_cold).
 
@@ -170,9 +171,45 @@ needs ctrl up to 0.25 V above the replica (ss_cold).
 ===============================================
 
 With the first clamp (0.5 um by 2 um) the old output was still at -0.26 V
-(ss_cold) and -0.36 V (ss_hot) 280 us after the swap (bench blk_swap). A
+(ss_cold) and -0.36 V (ss_hot) 280 us after the swap (bench blk_swap on
+working copies). A
 clamp of 2 um by 2 um brought it within 20 mV at 220 us (ss_cold) and 254 us
 (ss_hot), too late for the 300 us bench to see it settle. The clamp is now
 4 um by 2 um. The old output then comes within 20 mV 170 us (ss_cold) and
-178 us (ss_hot) after the swap, and the new output still settles within
-108 us (bench blk_swap).
+178 us (ss_hot) after the swap, and the new output still reaches 2 % of
+-1.600 V within 108 us (bench blk_swap, commit 99b924d).
+
+15. Series current short of 100 uA at ss_cold
+=============================================
+
+With the amplifier at the top of its span (ctrl 1.96 V at ss_cold), the
+narrow transconductor and its 40 kOhm of degeneration give 60 to 62 uA of
+series current (bench blk_drive, ss_cold). Mirror devices three times wider
+gave 61 to 62 uA, so the mirror's headroom is not the limit. A 1:10 mirror
+with R_z at 2.7 MOhm and C_c at 4.7 pF gave 96 to 103 uA, but its recovery
+after the load step was slower at ss_cold (bench blk_loop on a copy), and it
+was not kept. The rail clamp takes every microampere that the pump cannot
+use, so the start-up (65 us to 2 % at ss_cold, bench blk_ea) does not depend
+on the missing current. The figure stays listed in signoff/pending.
+
+16. Full drive at a power-down release
+======================================
+
+Once the timed start hold was gone, an enable that rose with on met ref06
+still near 0 V while the reference string settled. The amplifier drove the
+pump at full current for about 2 us, and a steady run from -1.600 V
+overshot to -1.673 V at ss_cold (bench steady on a working copy, 50 us). The
+clock generator now holds both enables about 3 to 6 us after on (an RC of
+4.5 us on the pd release, bench blk_clkgen enable_wait_us 2.8 to 5.7 us),
+and a power-down still drops them at once.
+
+17. Time step collapse in the swap at ss_cold
+=============================================
+
+The first swap run of this release stopped with 'timestep too small' 60 us
+after sel at ss_cold (bench swap, ss_cold, on a working copy). The rail
+clamp's chain nodes (cp1, cp2) and the new amplifier nodes had no wire load,
+so their exponential devices faced a node with almost no capacitance. With
+estimated wire loads on every new node the same run finished, with the new
+output settled at -1600.9 mV after 106 us. The runs at ff_cold still stop
+10 to 17 us after release (signoff/pending, convergence).

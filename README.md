@@ -13,9 +13,11 @@ output clamp). A window comparator on each output reports whether that output
 lies within 150 mV of -1.600 V, so a tester can check the regulated and the
 clamped state in one pass.
 
-Release 0.1 puts the whole macro on transistors and signs it off at the
-typical corner. Every figure below comes from the schematic (transistors with
-junction areas and estimated wire loads), not from a drawn layout.
+Release 0.2 is being built on the schematic. The loop, start-up and clamp
+were repaired at the typical and slow corners, and the last whole sign-off
+ended SIGNOFF OPEN, so the macro is not signed off. Every figure below comes
+from the schematic (transistors with junction areas and estimated wire
+loads), not from a drawn layout.
 
 ## 1. Block diagram
 
@@ -30,7 +32,7 @@ gate on out_a.
                                                                     v     v
  vref --+--> core_a: string --ref06,thr_hi,thr_lo--> window_a --> win_a_hi, win_a_lo
         |            divider ---tap------------------> ea_a --ctrl--> drv_a: gm, 1:6 mirror,
-        |                                                            rail, clock drivers
+        |                                 window_a --hold--> ea_a     rail, clamp, drivers
         |            Dickson: 2 cap_cmim, 3 diode PMOS <--c1,c2------/
         |            clamp PMOS to vss, gate = out_b
         |            out_a -------------------------------------------------------> out_a
@@ -42,13 +44,19 @@ join them.
 
 | Block | Function |
 |-------|----------|
-| klovan_clkgen | Non-overlapping phases from clk (RC dead time), enables with break-before-make, on = !pd |
+| klovan_clkgen | Non-overlapping phases from clk (RC dead time), enables with break-before-make and 3 to 6 us after a power-down release, on = !pd |
 | klovan_lvlup | Cross-coupled 1.2 to 3.3 V level shifter, output 0 while vdd12 is absent |
 | klovan_bias | Beta-multiplier bias, four 1 uA sinks, off in power-down |
-| klovan_ea | Degenerated PMOS-input amplifier, R-C compensation, start hold and ctrl clamp |
-| klovan_drv | Transconductor, 1:6 PMOS mirror as series device, start replica, rail capacitor, clock drivers |
-| klovan_core | Dickson stages, output clamp, 14-unit divider on vref, 38-unit switched string |
-| klovan_window | Two comparators on the tap, outputs shifted down to 1.2 V, held at 0 when off |
+| klovan_ea | PMOS-input amplifier with a self-cascode load, R-C compensation, start hold on the window flag and anti-windup clamp |
+| klovan_drv | Transconductor, 1:6 PMOS mirror as series device, start replica, rail capacitor and clamp, clock drivers |
+| klovan_core | Dickson stages, output clamp, 14-unit divider on vref with a 0.3 pF lead capacitor, 38-unit switched string |
+| klovan_window | Two comparators on the tap, outputs shifted down to 1.2 V, held at 0 when off, hi also on the 3.3 V side as the start hold |
+
+Two block ports differ from the plan. klovan_window has an output hold, its
+hi flag on the 3.3 V side, and klovan_ea has the matching input hold, which
+keeps the compensation node on the start replica while the output lies
+outside the window. The plan releases the start hold on the output nearing
+its target, and the window's comparator already makes that decision.
 
 The macro's pins are given in the following table.
 
