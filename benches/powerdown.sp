@@ -4,8 +4,7 @@
 
 .param pd_fall=1u pd_rise=20u sel_rise=1
 .include benches/fixture.sp
-.ic v(out_a)=-1.6 v(out_b)=0.037 v(xdut.xcha.xea.cz)=0.9
-+ v(xdut.xcha.xdrv.rail)=2.25 v(xdut.xcha.c1)=2.25 v(xdut.xcha.c2)=2.25 v(xdut.xcha.xcore.n1)=0.5 v(xdut.xcha.xcore.n2)=-0.68
+.ic v(out_a)=-1.6 v(out_b)=0.037 v(xdut.xcha.xdrv.rail)=2.2 v(xdut.xcha.xea.cz)=0.92
 
 .control
 save v(pd) v(out_a) v(out_b) i(vdd) i(vdd12) i(vref) v(win_a_hi) v(win_a_lo) v(win_b_hi) v(win_b_lo) v(xdut.xcha.xcore.n1) v(xdut.xcha.xcore.n2) v(xdut.xcha.c1) v(xdut.xcha.c2) v(xdut.xcha.tap) v(xdut.xcha.ref06)

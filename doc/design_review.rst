@@ -206,8 +206,7 @@ coverage are given in the following table.
        hi flag (a new 3.3 V output hold of klovan_window, a new input hold
        of klovan_ea) reads the output outside -1.450 V. A weak clamp keeps
        the node below the replica plus about 0.3 V, so the 8 uA load is not
-       touched. The enables follow a power-down release by 3 to 6 us, so the
-       amplifier never sees an unsettled ref06.
+       touched.
      - blk_ea overshoot 22.5, 5.2, 19.6 and 28.9 mV. Rows startup_overshoot
        and swap_overshoot (50 mV) at every corner.
    * - DR-19

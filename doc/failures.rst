@@ -190,18 +190,27 @@ with R_z at 2.7 MOhm and C_c at 4.7 pF gave 96 to 103 uA, but its recovery
 after the load step was slower at ss_cold (bench blk_loop on a copy), and it
 was not kept. The rail clamp takes every microampere that the pump cannot
 use, so the start-up (65 us to 2 % at ss_cold, bench blk_ea) does not depend
-on the missing current. The figure stays listed in signoff/pending.
+on the missing current. A third attempt, on a working copy and not yet in
+the design, adds a boost transconductor beside the main one (8 um by 1 um
+over a diode-connected 8 um by 1 um device and 5 kOhm), which conducts only
+with ctrl above about 1.4 V. It gave 97.9 to 108.2 uA at ss_cold (bench
+blk_drive) and shortened the start to 2 % from 65 us to 42 us (bench blk_ea),
+with the regulating point unchanged. Its macro runs have not been made, so
+the figure stays listed in signoff/pending.
 
 16. Full drive at a power-down release
 ======================================
 
-Once the timed start hold was gone, an enable that rose with on met ref06
-still near 0 V while the reference string settled. The amplifier drove the
-pump at full current for about 2 us, and a steady run from -1.600 V
-overshot to -1.673 V at ss_cold (bench steady on a working copy, 50 us). The
-clock generator now holds both enables about 3 to 6 us after on (an RC of
-4.5 us on the pd release, bench blk_clkgen enable_wait_us 2.8 to 5.7 us),
-and a power-down still drops them at once.
+Without the timed start hold, an enable that rises with on meets ref06 still
+near 0 V while the reference string settles. The amplifier drives the pump
+at full current for about 2 us, and a steady run from -1.600 V overshot to
+-1.673 V at ss_cold (bench steady on a working copy, 50 us). A delay of 3 to
+6 us on both enables after a power-down release (bench blk_clkgen) removed
+the burst, but the output then sagged by 30 mV during the wait, and the
+steady run at ss_cold still moved 2.1 mV in its last 20 us of 80 us (partial
+CI run of commit 80c0ae9, stopped once this was seen). The delay was taken
+out, so the burst remains, and the steady runs start 80 us long, in which
+they settled at every slow corner before the delay was added.
 
 17. Time step collapse in the swap at ss_cold
 =============================================

@@ -44,7 +44,7 @@ join them.
 
 | Block | Function |
 |-------|----------|
-| klovan_clkgen | Non-overlapping phases from clk (RC dead time), enables with break-before-make and 3 to 6 us after a power-down release, on = !pd |
+| klovan_clkgen | Non-overlapping phases from clk (RC dead time), enables with break-before-make, on = !pd |
 | klovan_lvlup | Cross-coupled 1.2 to 3.3 V level shifter, output 0 while vdd12 is absent |
 | klovan_bias | Beta-multiplier bias, four 1 uA sinks, off in power-down |
 | klovan_ea | PMOS-input amplifier with a self-cascode load, R-C compensation, start hold on the window flag and anti-windup clamp |
