@@ -12,7 +12,7 @@ KLOVAN design review
 The plan was reviewed before design by readers who had no part in it. The
 table gives each failing case, its severity, the fix in the design, and the
 test or run that covers it. Bench names refer to signoff/klovan.toml. Macro
-figures come from the CI run of commit @CI@ and block figures from runs of
+figures come from the CI run of commit 692dd4d and block figures from runs of
 each block bench at tt, ss_cold, ss_hot and ff_cold on commit 99b924d, all on
 the schematic.
 
@@ -35,7 +35,7 @@ the schematic.
      - Flags in all three modes: steady reads (0, 0, 1, 0), swap reads
        (0, 0, 1, 0) before and (1, 0, 0, 0) after the swap, powerdown reads
        (0, 0, 0, 0). Row window_flags at every corner, powerdown_current at
-       tt (@ipd@ uA).
+       tt (0.313 uA).
    * - DR-2
      - Runs with only the output set by .ic start with the loop open, and a
        run stopped before it settles reports the start-up transient as the
@@ -60,7 +60,7 @@ the schematic.
      - blk_drive: 60.4 to 62.1 uA of series current at ss_cold with ctrl at
        the top of the amplifier's span (1.96 V), against the 100 uA asked, so
        the item stays in signoff/pending (series_current). Start-up at
-       ss_cold reaches 2 % in @startup_sc@ us (row startup).
+       ss_cold reaches 2 % in 64.3 us (row startup).
    * - DR-4
      - At enable the amplifier slews from off and winds up its compensation
        node.
@@ -91,13 +91,13 @@ the schematic.
      - Stage 1 is to be drawn in its own well with a substrate-tie ring when
        the core is drawn. Nothing is drawn yet.
      - steady and startup print the stage-1 junction current (ibulk1_na,
-       ibulk1_peak_na): @ibulk@. The drawn core stands in signoff/pending.
+       ibulk1_peak_na): 0.013 nA mean and 0.046 nA peak at tt, 7.2 nA mean and 18.5 nA peak at ss_hot (steady). The drawn core stands in signoff/pending.
    * - DR-8
      - D2 sees about 3.4 V at ss_cold in regulation, above the 3.3 V rating.
      - risk
      - The benches record the largest voltage across a device pair of the
        pump and clamp (vstress_v).
-     - steady gives @vstress_steady@, and startup @vstress_startup@. The
+     - steady gives 3.85, 4.03 and 3.77 V (tt, ss_cold, ss_hot), and startup 3.82, 3.99 and 3.74 V. The
        excess over 3.3 V is recorded for the datasheet.
    * - DR-9
      - The CI budget was counted without the strings, dividers and valid
@@ -162,7 +162,7 @@ had no part in it. The table below gives its findings with the repairs made.
      - R_z 3.6 MOhm and C_c 3.5 pF with a 16 to 19 uS input pair put the
        zero near a quarter of the crossover. A 0.3 pF capacitor across the
        lower divider cancels the pole of the 2 MOhm tap.
-     - steady prints t_settled_us (@tsettled@). Rows vout_active, vout_mc
+     - steady prints t_settled_us (39.1, 62.6 and 51.8 us at tt, ss_cold and ss_hot, from release). Rows vout_active, vout_mc
        and stability.
    * - DR-15
      - D2 in regulation exceeds the 3.3 V rating, and the start-up added up
@@ -249,7 +249,7 @@ below.
        0 V.
      - blocks
      - Both dividers stay on vref, and only the strings are switched.
-     - powerdown prints tap_min_mv (@tapmin@ mV at tt).
+     - powerdown prints tap_min_mv (567 mV at tt).
    * - R2-2
      - The rows set on extracted transistors are judged on the schematic.
      - blocks

@@ -221,4 +221,25 @@ clamp's chain nodes (cp1, cp2) and the new amplifier nodes had no wire load,
 so their exponential devices faced a node with almost no capacitance. With
 estimated wire loads on every new node the same run finished, with the new
 output settled at -1600.9 mV after 106 us. The runs at ff_cold still stop
-10 to 17 us after release (signoff/pending, convergence).
+(steady and loadstep at 41.1 us, startup at 3.8 us, swap at 22.1 us), and so
+did 4 of the 40 mismatch samples (CI run of commit 692dd4d, signoff/pending,
+convergence).
+
+18. Charged flying capacitors at the start of a steady run
+===========================================================
+
+Initial conditions on the flying capacitors and pump nodes, added so that the
+steady runs would start nearer their final state, made the start worse. The
+burst that follows the release (section 16) then went into the output
+instead of the capacitors, which overshot to -1.673 V at ss_cold and
+-1.651 V at tt and moved 3.2 mV in the last 20 us (partial CI run of commit
+2bc52e6, stopped once this was seen). The regulating benches again set only
+the outputs, the rail and the compensation node.
+
+19. Swap run at ss_hot cut at 30 minutes
+========================================
+
+In the CI run of commit 692dd4d the swap run at ss_hot had not finished when
+signoff's default limit of 30 minutes for one run was reached, with eight
+runs sharing the 8 cores. The same bench took 1647 and 1686 CPU s at tt and
+ss_cold. The startup and swap benches now have a 60-minute limit.

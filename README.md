@@ -72,58 +72,66 @@ The macro's pins are given in the following table.
 
 ## 2. Results
 
-The table below is the row table (spec/table.md) of the whole sign-off that
-.ci/run made on a clean clone of commit c52b3a0 on 2026-12-22, at tt, ss_cold,
-ss_hot and ff_cold. Every figure in it comes from the schematic. Rows marked
-not measured stand in signoff/pending with their reason and the figures that
-the corners which did finish gave. In short, the steady runs do not settle
-within 100 us at ss_cold and ss_hot, ngspice stops with 'timestep too small'
-in the ff_cold startup and swap runs, and the model, the self-test logic and
-its flow are not built yet.
+The figures below come from the whole sign-off that .ci/run made on a clean
+clone of commit 692dd4d on 2026-12-23, with an empty HOME, at tt, ss_cold,
+ss_hot and ff_cold. Every figure comes from the schematic. The run ended
+SIGNOFF FAIL, and the macro is not signed off. Four kinds of failure ended
+it. Every macro run at ff_cold stopped with 'timestep too small' (steady and
+loadstep at 41.1 us, startup at 3.8 us, swap at 22.1 us). Four of the 40
+mismatch samples stopped in the same way. The swap run at ss_hot met
+signoff's 30-minute limit for one run. The rows of later releases have no
+bench yet. The swap bench now has a 60-minute limit, and signoff/pending
+lists every row that failed in that run with its reason (section 5).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Active output, -1.600 V within 40 mV | at least -1640, at most -1560 |  | mV |  |  |  | not measured |
-| Active output over mismatch at 3.135 V, slow, -40 and 105 C, every sample | at least -1640, at most -1560 |  | mV |  |  |  | not measured |
-| Active output 3-sigma spread at most 30 mV (sigma at most 10 mV) | at most 10 |  | mV |  |  |  | not measured |
-| Output ripple, peak to peak | at most 10 | 1.489 | mV | tt | 1.402 | 1.489 | met on the schematic |
-| Idle output, largest distance from 0 V | at most 20 | 5.265 | mV | ss_hot | 3.215 | 5.265 | met on the schematic |
-| Start-up from power-down release to within 2% of final | at most 200 |  | us |  |  |  | not measured |
-| Start-up of the newly enabled channel after a channel swap, to within 2% of final | at most 200 |  | us |  |  |  | not measured |
-| Total current from vdd33, vdd12 and vref, one channel active at 400 kOhm and 1 nF | at most 100 | 31.461 | uA | tt | 31.461 | 31.461 | met on the schematic |
-| Total current from vdd33, vdd12 and vref in power-down | at most 1 | 0.315 | uA | tt | 0.315 | 0.315 | met on the schematic |
-| Output drift from -40 to 105 C at 3.3 V | at most 10 |  | mV |  |  |  | not measured (stretch) |
-| Output ripple, peak to peak, stretch limit | at most 5 | 1.489 | mV | tt | 1.402 | 1.489 | met on the schematic (stretch) |
-| New active output after a channel swap, typical corner | at least -1640, at most -1560 | -1607 | mV | tt | -1607 | -1607 | met on the schematic |
-| New active output after a channel swap | at least -1640, at most -1560 |  | mV |  |  |  | not measured |
-| Window flags read the regulated and the clamped output correctly after a swap (1 = right) | at least 1 |  |  |  |  |  | not measured |
-| Load step 4 to 8 uA: second extremum over first, of the cycle-averaged output | at most 0.25 |  |  |  |  |  | not measured |
-| Model start-up time against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown or wrong outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the detailed router | at most 0 |  |  |  |  |  | not measured |
-| Output level where hi changes, mean of both sweep directions, -1.450 V within 25 mV | at least -1475, at most -1425 | -1456.8 | mV | ss_cold | -1456.8 | -1455.6 | met on the schematic |
-| Output level where lo changes, mean of both sweep directions, -1.750 V within 25 mV | at least -1775, at most -1725 | -1745.5 | mV | tt | -1746.2 | -1745.5 | met on the schematic |
+The following table gives each row at the three corners that finished, with
+the specification's limit.
 
-The same run printed these figures that no row holds (bench, corner):
+| Row | Limit | tt | ss_cold | ss_hot | Unit |
+|-----|-------|----|---------|--------|------|
+| vout_active (steady) | -1640 to -1560 | -1600.8 | -1600.7 | -1600.9 | mV |
+| vout_mc, every sample that finished (19 at ss_cold, 17 at ss_hot) | -1640 to -1560 | | -1611.1 to -1589.9 | -1611.1 to -1590.8 | mV |
+| vout_mc_sigma, samples that finished | at most 10 | | 6.2 | 5.7 | mV |
+| ripple | at most 10 (stretch 5) | 1.46 | 1.48 | 1.47 | mV |
+| idle | at most 20 | 2.54 | 1.82 | 4.29 | mV |
+| startup | at most 200 | 53.6 | 64.3 | 62.6 | us |
+| startup_swap | at most 200 | 86.8 | 106.2 | not finished | us |
+| supply_current | at most 100 | 31.5 | | | uA |
+| powerdown_current | at most 1 | 0.313 | | | uA |
+| function_tt and function (swap) | -1640 to -1560 | -1600.8 | -1600.9 | not finished | mV |
+| window_flags | 1 | 1 | 1 | not finished | |
+| stability (ring ratio) | at most 0.25 | 0 | 0 | 0 | |
+| drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | 0.084 | | | mV |
+| window_trip_hi | -1475 to -1425 | -1456.5 | -1456.5 | -1456.4 | mV |
+| window_trip_lo | -1775 to -1725 | -1745.5 | -1746.3 | -1745.8 | mV |
+| bias_start | at most 10 | 0.25 | 0.25 | 0.70 | us |
+| startup_overshoot | at most 50 | 21.8 | 4.7 | 18.2 | mV |
+| swap_overshoot | at most 50 | 23.2 | 4.9 | not finished | mV |
+| swap_idle | at most 20 | 0.68 | 0.28 | not finished | mV |
+| swap_idle_time | at most 250 | 148.8 | 168.5 | not finished | us |
 
-| Figure | Value | Run |
-|--------|-------|-----|
-| Start-up time | 136 us tt, 100 us ss_cold, 109 us ss_hot | startup |
-| Start-up after a swap | 85 us tt, 105 us ss_cold, 105 us ss_hot | swap |
-| Output after a swap | -1607 mV tt, -1606 mV ss_cold, -1632 mV ss_hot | swap |
-| Load step 4 to 8 uA | ring ratio 0, dip 26 mV tt, dip 21 mV ff_cold | loadstep |
-| Largest device voltage (vstress_v) | 3.81 V steady tt, 4.45 V startup tt | steady, startup |
-| Stage-1 junction current into the n-wells | 0.014 nA mean tt, 7.4 nA mean ss_hot | steady, startup |
-| Lowest tap voltage after power-down | 463 mV tt | powerdown |
+The last six rows are the project's own. bias_start keeps a bias that does
+not start from passing, the overshoot rows hold the soft start to 50 mV, and
+swap_idle_time gives the wait that the self-test needs after each swap.
+window_trip_hi and window_trip_lo met at ff_cold too (-1455.5 and
+-1746.2 mV), and bias_start gave 0.13 us there.
+
+The same run printed these figures that no row holds.
+
+| Figure | tt | ss_cold | ss_hot | Unit | Bench |
+|--------|----|---------|--------|------|-------|
+| Time at which the settling test is first met, from release | 39.1 | 62.6 | 51.8 | us | steady |
+| Load-step dip, 4 to 8 uA | 10.4 | 7.5 | 11.5 | mV | loadstep |
+| Largest device voltage (vstress_v) in regulation | 3.85 | 4.03 | 3.77 | V | steady |
+| Largest device voltage (vstress_v) in start-up | 3.82 | 3.99 | 3.74 | V | startup |
+| Stage-1 junction current into the n-wells, mean and peak | 0.013, 0.046 | 0.000, 0.001 | 7.2, 18.5 | nA | steady |
+| Lowest tap voltage after power-down | 567 | | | mV | powerdown |
 
 The largest device voltage exceeds the 3.3 V rating of the sg13_hv devices in
-every run, and this will be written in the datasheet with its size, corner
-and duration. The plot below was made by `make swap` from the typical swap
-bench. Channel A regulates, sel rises at 60 us, channel B starts and channel
-A's output returns to 0 V through its clamp and load.
+regulation at every corner (D2, which blocks n2 from n1), and the datasheet
+will give it with its size, corner and duration. The plot below was drawn by
+klovan.plot from the typical swap run of the same CI run, which `make swap`
+also draws. Channel A regulates, sel rises at 20 us, channel B starts, and
+channel A's output returns to 0 V through its clamp and load.
 
 ![Cycle-averaged outputs in the typical swap bench](doc/swap_tt.png)
 
@@ -149,35 +157,47 @@ signoff/pending, with its reason.
 
 ## 4. Simulation cost
 
-The macro holds 268 MOS devices (88 of them in kit standard cells), 123 rhigh
-resistors and 12 cap_cmim capacitors, plus 77 estimated wire loads. Each bench
+The macro holds 286 MOS devices (98 of them in kit standard cells), 122 rhigh
+resistors and 13 cap_cmim capacitors, plus 93 estimated wire loads. Each bench
 prints ngspice's own analysis time and time-point count (rusage).
 
-The costs below come from the same CI run, on 8 cores with eight runs at a
-time, so each run's CPU time includes some contention.
+The costs below come from the CI run of section 2, on 8 cores with eight runs
+at a time, so each run's CPU time includes contention.
 
 | Figure | Value |
 |--------|-------|
-| Whole macro at ss_cold (steady) | 3.76 CPU s per simulated us, about 1090 time points per us |
-| Whole CI (.ci/run) | 569 CPU minutes, 81 minutes of wall time |
-| Longest single run | swap at ss_hot, 1469 CPU s for 300 us |
+| Whole macro at ss_cold (steady) | 5.4 CPU s per simulated us, 1076 time points per us |
+| Whole CI (.ci/run) | 502 CPU minutes, 71.6 minutes of wall time |
+| Longest single run that finished | swap at ss_cold, 1686 CPU s for 300 us |
 
-The plan's budget is 120 CPU minutes, so CI is over it by 449 CPU minutes,
-about 4.7 times. The two 32-cell delay lines of the clock generator were
-replaced by RC delays, which removed about 600 transistors. The time step had
-to be limited to 1 ns for the runs to converge (KLOVAN design failures met,
-section 4), which costs about 45 % more time points than a 2 ns limit. The
-40 mismatch runs of steady take 285 of the 569 CPU minutes. No row, sample
-count or limit was dropped.
+The swap run at ss_hot was stopped at signoff's 30-minute limit, so the whole
+CI will take a few minutes more once it finishes. The project's budget is
+200 CPU minutes and 30 minutes on 8 cores, so CI is over it by about 300 CPU
+minutes, 2.5 times, and within CI's hard limit of 120 minutes. The benches
+start near their final state and are only as long as their figures need:
+steady and each mismatch sample 80 us, startup 220 us, swap 300 us, loadstep
+130 us. The step limit is still 1 ns, which gives about 1080 time points per
+microsecond whatever the circuit needs. The 40 mismatch runs take about
+half of the CPU time. No row, sample count or limit was dropped.
 
 ## 5. Verification
 
 The measurement code in klovan/ (cycle average, settling, ripple, ring ratio,
-supply current, largest device voltage) is tested by pytest on waveforms with
-known answers, which tests/make_cases.py writes into tests/cases/. Two
-circuit faults are planted by patches in tests/faults/. window_port_order
-swaps the thresholds of a window and must fail row window_trip_hi.
-clamp_own_gate ties a clamp's gate to its own output and moves no row, so it
-stands in signoff/pending as a fault not caught. The plan's review findings
-and the runs that cover them are in doc/design_review.rst, and the design
-failures met are in doc/failures.rst.
+supply current, largest device voltage, overshoot, time to enter a band) and
+the bench scripts in klovan/post.py are tested by pytest (158 tests) on
+waveforms with known answers, which tests/make_cases.py writes into
+tests/cases/. Bench events (release, swap, load step, power-down) are found
+in the saved inputs, so no bench time is typed twice. A missing column,
+missing file, garbled line or missing event makes a script fail, and an
+unsettled waveform gives no value.
+
+Two circuit faults are planted by patches in tests/faults/. window_port_order
+swaps the thresholds of a window and is caught by row window_trip_hi.
+clamp_own_gate ties a clamp's gate to its own output and is aimed at row
+idle. It stands in signoff/pending as not caught, because idle already has
+no value at ff_cold, where steady stops on convergence.
+
+Block benches in benches/blocks/ (blk_ea_dc, blk_rail, blk_drive, blk_ea,
+blk_loop, blk_swap and others) are run one at a time outside CI. The plan's
+review findings and the runs that cover them are in doc/design_review.rst,
+and the design failures met are in doc/failures.rst.
