@@ -9,6 +9,7 @@
 .control
 save v(out_a)
 set wr_singlescale
+set numdgt=16
 set wr_vecnames
 option temp=-40
 tran 1n 80u uic

@@ -243,3 +243,15 @@ In the CI run of commit 692dd4d the swap run at ss_hot had not finished when
 signoff's default limit of 30 minutes for one run was reached, with eight
 runs sharing the 8 cores. The same bench took 1647 and 1686 CPU s at tt and
 ss_cold. The startup and swap benches now have a 60-minute limit.
+
+20. Repeated time points in the swap run at ss_hot
+==================================================
+
+With the 60-minute limit the swap run at ss_hot finished (1798 s of analysis
+time, CI run of commit 184a0f3), but its post script stopped: "time does not
+increase after 0.000160513 s". At the clock edge at 160.513 us ngspice took
+three time points less than 1e-14 s apart, and with the ten digits that
+signoff's run sets for ngspice the written times were equal, which the
+reader takes for a garbled file. Every deck that writes its waveforms now
+sets numdgt to 16, the full double precision, so that accepted time points
+stay distinct in the file.

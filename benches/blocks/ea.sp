@@ -27,6 +27,7 @@ XW tap thr_hi thr_lo ibw on hi lo hold vdd33 vdd12 0 klovan_window
 save v(out) v(ctrl) v(start) v(xe.cz) v(xd.rail) v(hold)
 tran 5n 160u uic
 set wr_singlescale
+set numdgt=16
 set wr_vecnames
 wrdata ea_waves.txt v(out) v(ctrl) v(start) v(xe.cz) v(xd.rail) v(hold)
 meas tran vout_end_v avg v(out) from=150u to=160u

@@ -28,6 +28,7 @@ XW tap thr_hi thr_lo ibw on hi lo hold vdd33 vdd12 0 klovan_window
 save v(out) v(ctrl) v(start) v(xe.cz) v(xd.rail) v(hold) v(tap) v(xe.d1)
 tran 5n 110u uic
 set wr_singlescale
+set numdgt=16
 set wr_vecnames
 wrdata loop.txt v(out) v(ctrl) v(start) v(xe.cz) v(xd.rail) v(hold) v(tap) v(xe.d1)
 meas tran vout_4u_v avg v(out) from=40u to=50u

@@ -27,6 +27,7 @@ XCB ph1 ph2 enb on vref ib3 ib4 outa outb hib lob vdd33 vdd12 0 klovan_channel
 save v(outa) v(outb) v(xcb.ctrl) v(xcb.xdrv.rail) v(xcb.hold) v(xca.ctrl) v(hia) v(loa) v(hib) v(lob)
 tran 5n 300u uic
 set wr_singlescale
+set numdgt=16
 set wr_vecnames
 wrdata swap_waves.txt v(outa) v(outb) v(xcb.ctrl) v(xcb.xdrv.rail) v(xcb.hold) v(hia) v(loa) v(hib) v(lob)
 meas tran t_idle_s when v(outa)=-0.02 rise=1
