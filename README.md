@@ -73,14 +73,13 @@ The macro's pins are given in the following table.
 ## 2. Results
 
 The figures below come from the whole sign-off that .ci/run made on a clean
-clone of commit 692dd4d on 2026-12-23, with an empty HOME, at tt, ss_cold,
+clone of commit 4e27e59 on 2026-12-23, with an empty HOME, at tt, ss_cold,
 ss_hot and ff_cold. Every figure comes from the schematic. The run ended
-SIGNOFF FAIL, and the macro is not signed off. Four kinds of failure ended
-it. Every macro run at ff_cold stopped with 'timestep too small' (steady and
-loadstep at 41.1 us, startup at 3.8 us, swap at 22.1 us). Four of the 40
-mismatch samples stopped in the same way. The swap run at ss_hot met
-signoff's 30-minute limit for one run. The rows of later releases have no
-bench yet. The swap bench now has a 60-minute limit, and signoff/pending
+SIGNOFF OPEN: everything that failed stands in signoff/pending, and the
+macro is not signed off. Three kinds of failure remain. Every macro run at
+ff_cold stopped with 'timestep too small' (steady and loadstep at 41.1 us,
+startup at 3.8 us, swap at 22.1 us). Four of the 40 mismatch samples stopped
+in the same way. The rows of later releases have no bench yet. signoff/pending
 lists every row that failed in that run with its reason (section 5).
 
 The following table gives each row at the three corners that finished, with
@@ -94,20 +93,20 @@ the specification's limit.
 | ripple | at most 10 (stretch 5) | 1.46 | 1.48 | 1.47 | mV |
 | idle | at most 20 | 2.54 | 1.82 | 4.29 | mV |
 | startup | at most 200 | 53.6 | 64.3 | 62.6 | us |
-| startup_swap | at most 200 | 86.8 | 106.2 | not finished | us |
+| startup_swap | at most 200 | 86.8 | 106.2 | 96.0 | us |
 | supply_current | at most 100 | 31.5 | | | uA |
 | powerdown_current | at most 1 | 0.313 | | | uA |
-| function_tt and function (swap) | -1640 to -1560 | -1600.8 | -1600.9 | not finished | mV |
-| window_flags | 1 | 1 | 1 | not finished | |
+| function_tt and function (swap) | -1640 to -1560 | -1600.8 | -1600.9 | -1600.9 | mV |
+| window_flags | 1 | 1 | 1 | 1 | |
 | stability (ring ratio) | at most 0.25 | 0 | 0 | 0 | |
 | drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | 0.084 | | | mV |
 | window_trip_hi | -1475 to -1425 | -1456.5 | -1456.5 | -1456.4 | mV |
 | window_trip_lo | -1775 to -1725 | -1745.5 | -1746.3 | -1745.8 | mV |
 | bias_start | at most 10 | 0.25 | 0.25 | 0.70 | us |
 | startup_overshoot | at most 50 | 21.8 | 4.7 | 18.2 | mV |
-| swap_overshoot | at most 50 | 23.2 | 4.9 | not finished | mV |
-| swap_idle | at most 20 | 0.68 | 0.28 | not finished | mV |
-| swap_idle_time | at most 250 | 148.8 | 168.5 | not finished | us |
+| swap_overshoot | at most 50 | 23.2 | 4.9 | 19.7 | mV |
+| swap_idle | at most 20 | 0.68 | 0.28 | 0.29 | mV |
+| swap_idle_time | at most 250 | 148.8 | 168.5 | 177.4 | us |
 
 The last six rows are the project's own. bias_start keeps a bias that does
 not start from passing, the overshoot rows hold the soft start to 50 mV, and
@@ -166,14 +165,16 @@ at a time, so each run's CPU time includes contention.
 
 | Figure | Value |
 |--------|-------|
-| Whole macro at ss_cold (steady) | 5.4 CPU s per simulated us, 1076 time points per us |
-| Whole CI (.ci/run) | 502 CPU minutes, 71.6 minutes of wall time |
-| Longest single run that finished | swap at ss_cold, 1686 CPU s for 300 us |
+| Whole macro at ss_cold (steady) | 4.1 CPU s per simulated us, 1076 time points per us |
+| Whole CI (.ci/run) | 433 CPU minutes, 61.2 minutes of wall time |
+| Longest single run | swap at ss_hot, 1405 s of ngspice analysis time for 300 us |
 
-The swap run at ss_hot was stopped at signoff's 30-minute limit, so the whole
-CI will take a few minutes more once it finishes. The project's budget is
-200 CPU minutes and 30 minutes on 8 cores, so CI is over it by about 300 CPU
-minutes, 2.5 times, and within CI's hard limit of 120 minutes. The benches
+The CI run of commit 184a0f3, with the same circuit and benches, took 495 CPU
+minutes and 73.6 minutes of wall time. Its swap run at ss_hot gave no figures
+(KLOVAN design failures met, section 20), and diagnostic runs shared the
+cores for its last ten minutes. The project's budget is 200 CPU minutes and
+30 minutes on 8 cores, so CI is over it by about 230 CPU minutes, more than
+twice, and within CI's hard limit of 120 minutes on 8 cores. The benches
 start near their final state and are only as long as their figures need:
 steady and each mismatch sample 80 us, startup 220 us, swap 300 us, loadstep
 130 us. The step limit is still 1 ns, which gives about 1080 time points per
