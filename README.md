@@ -76,10 +76,11 @@ The figures below come from the whole sign-off that .ci/run made on a clean
 clone of commit 4e27e59 on 2026-12-23, with an empty HOME, at tt, ss_cold,
 ss_hot and ff_cold. Every figure comes from the schematic. The run ended
 SIGNOFF OPEN: everything that failed stands in signoff/pending, and the
-macro is not signed off. Three kinds of failure remain. Every macro run at
+macro is not signed off. Four kinds of failure remain. Every macro run at
 ff_cold stopped with 'timestep too small' (steady and loadstep at 41.1 us,
 startup at 3.8 us, swap at 22.1 us). Four of the 40 mismatch samples stopped
-in the same way. The rows of later releases have no bench yet. signoff/pending
+in the same way. The planted fault clamp_own_gate is not caught (section 5).
+The rows of later releases have no bench yet. signoff/pending
 lists every row that failed in that run with its reason (section 5).
 
 The following table gives each row at the three corners that finished, with
