@@ -12,13 +12,13 @@ set wr_singlescale
 set numdgt=16
 set wr_vecnames
 option temp=-40
-tran 1n 80u uic
+tran 1n 80u 0 10n uic
 wrdata drift_cold.txt v(out_a)
 option temp=27
-tran 1n 80u uic
+tran 1n 80u 0 10n uic
 wrdata drift_room.txt v(out_a)
 option temp=105
-tran 1n 80u uic
+tran 1n 80u 0 10n uic
 wrdata drift_hot.txt v(out_a)
 rusage time tranpoints
 .endc

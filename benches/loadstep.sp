@@ -11,7 +11,7 @@ Istep 0 out_a pwl(0 0 70u 0 70.005u 4u)
 
 .control
 save v(out_a) v(out_b) @istep[current]
-tran 1n 130u uic
+tran 1n 130u 0 10n uic
 set wr_singlescale
 set numdgt=16
 set wr_vecnames

@@ -9,7 +9,7 @@
 .control
 save v(pd) v(out_a) v(out_b) i(vdd) i(vdd12) i(vref) v(win_a_hi) v(win_a_lo) v(win_b_hi) v(win_b_lo) @n.xdut.xcha.xcore.xd1.nsg13_hv_pmos[ijd] @n.xdut.xcha.xcore.xd2.nsg13_hv_pmos[ijs]
 + v(xdut.xcha.xcore.n1) v(xdut.xcha.xcore.n2) v(xdut.xcha.c1) v(xdut.xcha.c2) v(xdut.xcha.xdrv.rail)
-tran 1n 80u uic
+tran 1n 80u 0 10n uic
 set wr_singlescale
 set numdgt=16
 set wr_vecnames

@@ -8,7 +8,7 @@
 
 .control
 save v(sel) v(out_a) v(out_b) i(vdd) i(vdd12) i(vref) v(win_a_hi) v(win_a_lo) v(win_b_hi) v(win_b_lo) v(xdut.xchb.xcore.n1) v(xdut.xchb.xcore.n2) v(xdut.xchb.c1) v(xdut.xchb.c2)
-tran 1n 300u uic
+tran 1n 300u 0 10n uic
 set wr_singlescale
 set numdgt=16
 set wr_vecnames

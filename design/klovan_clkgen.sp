@@ -50,6 +50,34 @@ xbena   en_a     enai     vdd12    vss   sg13g2_buf_1
 xbenb   en_b     enbi     vdd12    vss   sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
+* Edge-rate capacitors
+* ----------------------------------------------------------------------------
+
+* The cells switch in picoseconds at ff_cold, far inside a time step, and the
+* Newton iterates at those steps swung their nodes by tens of volts. 100 fF
+* on every logic node gives edges of a few hundred picoseconds, which the
+* step control resolves. The clock needs no faster edge.
+
+xce1    clkb     vss      cap_cmim w=8.2u l=8.2u              $ 100 fF
+xce2    clkg     vss      cap_cmim w=8.2u l=8.2u
+xce3    clkn     vss      cap_cmim w=8.2u l=8.2u
+xce4    clkd     vss      cap_cmim w=8.2u l=8.2u
+xce5    clkdg    vss      cap_cmim w=8.2u l=8.2u
+xce6    ph1i     vss      cap_cmim w=8.2u l=8.2u
+xce7    ph2i     vss      cap_cmim w=8.2u l=8.2u
+xce8    ph1      vss      cap_cmim w=8.2u l=8.2u
+xce9    ph2      vss      cap_cmim w=8.2u l=8.2u
+xce10   seln     vss      cap_cmim w=8.2u l=8.2u
+xce11   seld     vss      cap_cmim w=8.2u l=8.2u
+xce12   selb     vss      cap_cmim w=8.2u l=8.2u
+xce13   seldb    vss      cap_cmim w=8.2u l=8.2u
+xce14   enai     vss      cap_cmim w=8.2u l=8.2u
+xce15   enbi     vss      cap_cmim w=8.2u l=8.2u
+xce16   en_a     vss      cap_cmim w=8.2u l=8.2u
+xce17   en_b     vss      cap_cmim w=8.2u l=8.2u
+xce18   on       vss      cap_cmim w=8.2u l=8.2u
+
+* ----------------------------------------------------------------------------
 * Power
 * ----------------------------------------------------------------------------
 

@@ -24,6 +24,14 @@ xmp2  out   outb  vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ng=1
 xpk   outb  vdd33 vdd33 vdd33 sg13_hv_pmos w=1u   l=0.45u ng=1
 xnk   out   outb  vss   vss   sg13_hv_nmos w=0.3u l=0.45u ng=1
 
+* edge-rate capacitors
+* At ff_cold the bare latch flips within a few tens of picoseconds, inside one
+* time step, and Newton iterates at that step reached kilovolts and diverged.
+* These capacitors spread the flip over several steps and balance the latch.
+xce1  out   vss   cap_cmim w=10u  l=10u            $ 150 fF
+xce2  outb  vss   cap_cmim w=10u  l=10u            $ 150 fF
+xce3  inb   vss   cap_cmim w=5.8u l=5.8u           $ 50 fF
+
 * wire loads
 xcw1  outb  vss   cparasitic c=3f
 xcw2  out   vss   cparasitic c=3f

@@ -255,3 +255,56 @@ signoff's run sets for ngspice the written times were equal, which the
 reader takes for a garbled file. Every deck that writes its waveforms now
 sets numdgt to 16, the full double precision, so that accepted time points
 stay distinct in the file.
+
+21. Newton divergence at logic edges at ff_cold
+===============================================
+
+Every macro run at ff_cold stopped with 'timestep too small', as did 4 of the
+40 mismatch samples at the slow corners (CI run of commit 4e27e59). Each stop
+lay 2 to 4 ns into a 5 ns clock ramp, where the first gate crosses its
+threshold, or at the RC-delayed edge of the dead time. To find the cause, the
+Newton iterates were read at each iteration in diagnostic copies of the
+steady deck at ff_cold, from the solution vector that ngspice hands to the
+compiled PSP model (a debugger breakpoint on the model's evaluation). Over
+two clock periods at the 1 ns step limit (2.0 to 3.4 us, 1486 attempted time
+points) one point took 73 iterations, the iterates reached 3.58 kV at the
+internal source nodes of the level shifters' devices and 24 V inside the
+phase NOR gates, and one level shifter's latch node cycled between 0.9 and
+2.3 V for 25 iterations. The cells switch within tens of picoseconds at
+ff_cold, inside one time step, so Newton had to flip a whole gate chain and a
+latch in one step, starting from the previous solution, and the PSP model has
+no voltage limiting. A stop follows when an iterate becomes non-finite. The
+same read-out of the ngspice 45 installed here showed every retry at a
+smaller step starting from that non-finite iterate (down to a step of
+1e-20 s), so one divergence ends the run.
+
+The level shifters now carry 150 fF on each latch node and 50 fF on the
+inverted input, and every logic node of the clock generator carries 100 fF,
+all cap_cmim. The diagnostic copies at a 20 ns step limit, 80 us each with
+the clock delayed in 157 ns steps, gave these stops.
+
+======================================================  ==========  ================
+Copy                                                    Stopped     First stops (us)
+======================================================  ==========  ================
+as before                                               4 of 4      7.4 to 33.6
+50 fF on the level shifter nodes only                   7 of 8      19.6 to 59.9
+150 and 50 fF on the level shifter only                 2 of 12     27.4 and 29.1
+100 fF on the clock generator only                      2 of 4      41.3 and 54.1
+both                                                    0 of 12
+both, 10 ns limit                                       0 of 4
+both, 5 ns limit                                        0 of 8
+======================================================  ==========  ================
+
+With both at the 20 ns limit, the worst point over the same two clock periods took 20
+iterations, and no iterate exceeded 30 V. The first product run at a 20 ns
+limit still stopped at 1.26 us, when channel B's window flag switched
+(bench steady, ff_cold, working copy), and the same run finished at a 10 ns
+limit. The macro benches now run at a 10 ns step limit. The drift bench's
+second temperature then stopped at its first time point, 0.1 ns, with the
+1 ns first step that a 10 ns print step gives. Each bench therefore keeps a
+1 ns print step, which sets the first step as before, with the 10 ns limit
+given apart (tran 1n ... 0 10n). On the working copy the steady, startup,
+swap and loadstep runs at ff_cold, the drift run and the 20 mismatch samples
+at ss_hot all finished. Gear integration at the 20 ns limit stopped in 1 of 4
+runs and cost 2.6 CPU s per simulated us against 1.6 for trapezoidal
+integration.
