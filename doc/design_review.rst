@@ -104,7 +104,8 @@ the schematic.
        bench lengths.
      - blocks CI
      - The CPU cost is measured on the macro and written in the README.
-     - README, section 4.
+     - README, section 4: 172 CPU minutes and 24.6 minutes, CI run of
+       commit e3ea0f8.
 
 2. Findings of the review of the first macro
 ============================================
@@ -174,8 +175,10 @@ had no part in it. The table below gives its findings with the repairs made.
      - The whole CI took 569 CPU minutes at a 1 ns step.
      - blocks CI
      - Benches start near their final state and are as long as their figures
-       need. The step limit is unchanged in this release.
-     - README, section 4.
+       need. Edge-rate capacitors remove the Newton divergence at logic
+       edges, and the step limit is 10 ns.
+     - README, section 4: 172 CPU minutes and 24.6 minutes, CI run of
+       commit e3ea0f8.
 
 3. Findings of the review of the revised plan
 =============================================
@@ -226,7 +229,8 @@ coverage are given in the following table.
      - The CI estimate left out runs.
      - blocks CI
      - Every run is counted.
-     - README, section 4.
+     - README, section 4: 172 CPU minutes and 24.6 minutes, CI run of
+       commit e3ea0f8.
 
 4. Cases of the second reader
 =============================

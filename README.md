@@ -14,8 +14,9 @@ lies within 150 mV of -1.600 V, so a tester can check the regulated and the
 clamped state in one pass.
 
 Release 0.2 is being built on the schematic. The loop, start-up and clamp
-were repaired at the typical and slow corners, and the last whole sign-off
-ended SIGNOFF OPEN, so the macro is not signed off. Every figure below comes
+were repaired at the typical and slow corners, the runs at ff_cold now
+converge, and the last whole sign-off ended SIGNOFF FAIL on two mismatch
+samples that stopped (section 2), so the macro is not signed off. Every figure below comes
 from the schematic (transistors with junction areas and estimated wire
 loads), not from a drawn layout.
 
@@ -44,8 +45,8 @@ join them.
 
 | Block | Function |
 |-------|----------|
-| klovan_clkgen | Non-overlapping phases from clk (RC dead time), enables with break-before-make, on = !pd |
-| klovan_lvlup | Cross-coupled 1.2 to 3.3 V level shifter, output 0 while vdd12 is absent |
+| klovan_clkgen | Non-overlapping phases from clk (RC dead time), enables with break-before-make, on = !pd, 100 fF edge-rate capacitor on each logic node |
+| klovan_lvlup | Cross-coupled 1.2 to 3.3 V level shifter, 150 fF on each latch node, output 0 while vdd12 is absent |
 | klovan_bias | Beta-multiplier bias, four 1 uA sinks, off in power-down |
 | klovan_ea | PMOS-input amplifier with a self-cascode load, R-C compensation, start hold on the window flag and anti-windup clamp |
 | klovan_drv | Transconductor, 1:6 PMOS mirror as series device, start replica, rail capacitor and clamp, clock drivers |
@@ -73,57 +74,57 @@ The macro's pins are given in the following table.
 ## 2. Results
 
 The figures below come from the whole sign-off that .ci/run made on a clean
-clone of commit 4e27e59 on 2026-12-23, with an empty HOME, at tt, ss_cold,
-ss_hot and ff_cold. Every figure comes from the schematic. The run ended
-SIGNOFF OPEN: everything that failed stands in signoff/pending, and the
-macro is not signed off. Four kinds of failure remain. Every macro run at
-ff_cold stopped with 'timestep too small' (steady and loadstep at 41.1 us,
-startup at 3.8 us, swap at 22.1 us). Four of the 40 mismatch samples stopped
-in the same way. The planted fault clamp_own_gate is not caught (section 5).
-The rows of later releases have no bench yet. signoff/pending
-lists every row that failed in that run with its reason (section 5).
+clone of commit e3ea0f8 on 2026-12-23, with an empty HOME, at tt, ss_cold,
+ss_hot and ff_cold. Every figure comes from the schematic. That run ended
+SIGNOFF FAIL, because two of the 40 mismatch samples stopped with 'timestep
+too small' (ss_cold samples 12 and 20) and their rows, vout_mc and
+vout_mc_sigma, had been taken off signoff/pending. They now stand there again
+with the convergence item, so the same failures give SIGNOFF OPEN. Every
+other row was met at every corner it names, ff_cold included, and both
+planted faults were caught. The macro is not signed off.
 
-The following table gives each row at the three corners that finished, with
-the specification's limit.
+The following table gives each row at every corner, with the
+specification's limit.
 
-| Row | Limit | tt | ss_cold | ss_hot | Unit |
-|-----|-------|----|---------|--------|------|
-| vout_active (steady) | -1640 to -1560 | -1600.8 | -1600.7 | -1600.9 | mV |
-| vout_mc, every sample that finished (19 at ss_cold, 17 at ss_hot) | -1640 to -1560 | | -1611.1 to -1589.9 | -1611.1 to -1590.8 | mV |
-| vout_mc_sigma, samples that finished | at most 10 | | 6.2 | 5.7 | mV |
-| ripple | at most 10 (stretch 5) | 1.46 | 1.48 | 1.47 | mV |
-| idle | at most 20 | 2.54 | 1.82 | 4.29 | mV |
-| startup | at most 200 | 53.6 | 64.3 | 62.6 | us |
-| startup_swap | at most 200 | 86.8 | 106.2 | 96.0 | us |
-| supply_current | at most 100 | 31.5 | | | uA |
-| powerdown_current | at most 1 | 0.313 | | | uA |
-| function_tt and function (swap) | -1640 to -1560 | -1600.8 | -1600.9 | -1600.9 | mV |
-| window_flags | 1 | 1 | 1 | 1 | |
-| stability (ring ratio) | at most 0.25 | 0 | 0 | 0 | |
-| drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | 0.084 | | | mV |
-| window_trip_hi | -1475 to -1425 | -1456.5 | -1456.5 | -1456.4 | mV |
-| window_trip_lo | -1775 to -1725 | -1745.5 | -1746.3 | -1745.8 | mV |
-| bias_start | at most 10 | 0.25 | 0.25 | 0.70 | us |
-| startup_overshoot | at most 50 | 21.8 | 4.7 | 18.2 | mV |
-| swap_overshoot | at most 50 | 23.2 | 4.9 | 19.7 | mV |
-| swap_idle | at most 20 | 0.68 | 0.28 | 0.29 | mV |
-| swap_idle_time | at most 250 | 148.8 | 168.5 | 177.4 | us |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit |
+|-----|-------|----|---------|--------|---------|------|
+| vout_active (steady) | -1640 to -1560 | -1600.8 | -1600.7 | -1600.9 | -1600.8 | mV |
+| vout_mc, every sample that finished (18 at ss_cold, 20 at ss_hot) | -1640 to -1560 | | -1612.9 to -1591.2 | -1614.2 to -1591.4 | | mV |
+| vout_mc_sigma, samples that finished | at most 10 | | 6.0 | 6.2 | | mV |
+| ripple | at most 10 (stretch 5) | 1.48 | 1.50 | 1.50 | 1.48 | mV |
+| idle | at most 20 | 2.54 | 1.82 | 4.29 | 1.54 | mV |
+| startup | at most 200 | 53.7 | 64.7 | 63.1 | 50.3 | us |
+| startup_swap | at most 200 | 87.1 | 106.7 | 96.8 | 89.6 | us |
+| supply_current | at most 100 | 40.3 | | | | uA |
+| powerdown_current | at most 1 | 0.313 | | | | uA |
+| function_tt and function (swap) | -1640 to -1560 | -1600.8 | -1600.9 | -1600.9 | -1600.8 | mV |
+| window_flags | 1 | 1 | 1 | 1 | 1 | |
+| stability (ring ratio) | at most 0.25 | 0 | 0 | 0 | 0 | |
+| drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | 0.082 | | | | mV |
+| window_trip_hi | -1475 to -1425 | -1456.5 | -1456.5 | -1456.4 | -1455.5 | mV |
+| window_trip_lo | -1775 to -1725 | -1745.5 | -1746.3 | -1745.8 | -1746.2 | mV |
+| bias_start | at most 10 | 0.25 | 0.25 | 0.70 | 0.13 | us |
+| startup_overshoot | at most 50 | 21.9 | 4.7 | 18.3 | 25.8 | mV |
+| swap_overshoot | at most 50 | 23.3 | 4.9 | 19.9 | 26.1 | mV |
+| swap_idle | at most 20 | 0.70 | 0.30 | 0.30 | 0.80 | mV |
+| swap_idle_time | at most 250 | 148.9 | 168.7 | 177.7 | 132.3 | us |
 
 The last six rows are the project's own. bias_start keeps a bias that does
 not start from passing, the overshoot rows hold the soft start to 50 mV, and
-swap_idle_time gives the wait that the self-test needs after each swap.
-window_trip_hi and window_trip_lo met at ff_cold too (-1455.5 and
--1746.2 mV), and bias_start gave 0.13 us there.
+swap_idle_time gives the wait that the self-test needs after each swap. The
+supply current rose from 31.5 to 40.3 uA with the
+edge-rate capacitors of the clock generator and level shifters (KLOVAN design
+failures met, section 21).
 
 The same run printed these figures that no row holds.
 
 | Figure | tt | ss_cold | ss_hot | Unit | Bench |
 |--------|----|---------|--------|------|-------|
-| Time at which the settling test is first met, from release | 39.1 | 62.6 | 51.8 | us | steady |
-| Load-step dip, 4 to 8 uA | 10.4 | 7.5 | 11.5 | mV | loadstep |
-| Largest device voltage (vstress_v) in regulation | 3.85 | 4.03 | 3.77 | V | steady |
-| Largest device voltage (vstress_v) in start-up | 3.82 | 3.99 | 3.74 | V | startup |
-| Stage-1 junction current into the n-wells, mean and peak | 0.013, 0.046 | 0.000, 0.001 | 7.2, 18.5 | nA | steady |
+| Time at which the settling test is first met, from release | 39.2 | 61.5 | 52.2 | us | steady |
+| Load-step dip, 4 to 8 uA | 10.4 | 7.5 | 11.7 | mV | loadstep |
+| Largest device voltage (vstress_v) in regulation | 3.82 | 4.05 | 3.84 | V | steady |
+| Largest device voltage (vstress_v) in start-up | 3.79 | 3.99 | 3.82 | V | startup |
+| Stage-1 junction current into the n-wells, mean and peak | 0.013, 0.045 | 0.000, 0.001 | 7.1, 18.4 | nA | steady |
 | Lowest tap voltage after power-down | 567 | | | mV | powerdown |
 
 The largest device voltage exceeds the 3.3 V rating of the sg13_hv devices in
@@ -162,25 +163,24 @@ resistors and 13 cap_cmim capacitors, plus 93 estimated wire loads. Each bench
 prints ngspice's own analysis time and time-point count (rusage).
 
 The costs below come from the CI run of section 2, on 8 cores with eight runs
-at a time, so each run's CPU time includes contention.
+at a time, so each run's CPU time includes contention. The macro benches run
+at a 10 ns step limit with a 1 ns first step (tran 1n ... 0 10n).
 
 | Figure | Value |
 |--------|-------|
-| Whole macro at ss_cold (steady) | 4.1 CPU s per simulated us, 1076 time points per us |
-| Whole CI (.ci/run) | 433 CPU minutes, 61.2 minutes of wall time |
-| Longest single run | swap at ss_hot, 1405 s of ngspice analysis time for 300 us |
+| Whole macro at ss_cold (steady) | 1.6 CPU s per simulated us (130 s of analysis time for 80 us) |
+| Whole CI (.ci/run) | 172 CPU minutes, 24.6 minutes of wall time |
+| Longest single run | swap at ss_cold, 470 s of ngspice analysis time for 300 us |
 
-The CI run of commit 184a0f3, with the same circuit and benches, took 495 CPU
-minutes and 73.6 minutes of wall time. Its swap run at ss_hot gave no figures
-(KLOVAN design failures met, section 20), and diagnostic runs shared the
-cores for its last ten minutes. The project's budget is 200 CPU minutes and
-30 minutes on 8 cores, so CI is over it by about 230 CPU minutes, more than
-twice, and within CI's hard limit of 120 minutes on 8 cores. The benches
-start near their final state and are only as long as their figures need:
-steady and each mismatch sample 80 us, startup 220 us, swap 300 us, loadstep
-130 us. The step limit is still 1 ns, which gives about 1080 time points per
-microsecond whatever the circuit needs. The 40 mismatch runs take about
-half of the CPU time. No row, sample count or limit was dropped.
+The project's budget is 200 CPU minutes and 30 minutes on 8 cores, and the
+run was within both. The CI run of commit 4e27e59, at a 1 ns step limit, took
+433 CPU minutes and 61.2 minutes (4.1 CPU s per us at ss_cold). The step
+limit went first to 20 ns, which stopped at ff_cold when a window flag
+switched, and then to 10 ns (KLOVAN design failures met, section 21). The
+benches start near their final state and are only as long as their figures
+need: steady and each mismatch sample 80 us, startup 220 us, swap 300 us,
+loadstep 130 us. No row, sample count or limit was dropped. The time of
+`make swap` alone was not measured after the change.
 
 ## 5. Verification
 
@@ -195,9 +195,8 @@ unsettled waveform gives no value.
 
 Two circuit faults are planted by patches in tests/faults/. window_port_order
 swaps the thresholds of a window and is caught by row window_trip_hi.
-clamp_own_gate ties a clamp's gate to its own output and is aimed at row
-idle. It stands in signoff/pending as not caught, because idle already has
-no value at ff_cold, where steady stops on convergence.
+clamp_own_gate ties a clamp's gate to its own output and is caught by row
+idle. Both were caught in the CI run of section 2.
 
 Block benches in benches/blocks/ (blk_ea_dc, blk_rail, blk_drive, blk_ea,
 blk_loop, blk_swap and others) are run one at a time outside CI. The plan's
