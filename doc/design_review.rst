@@ -175,8 +175,8 @@ had no part in it. The table below gives its findings with the repairs made.
      - The whole CI took 569 CPU minutes at a 1 ns step.
      - blocks CI
      - Benches start near their final state and are as long as their figures
-       need. Edge-rate capacitors remove the Newton divergence at logic
-       edges, and the step limit is 10 ns.
+       need. Edge-rate capacitors make the Newton divergence at logic
+       edges rare, and the step limit is 10 ns.
      - README, section 4: 172 CPU minutes and 24.6 minutes, CI run of
        commit e3ea0f8.
 

@@ -308,3 +308,8 @@ swap and loadstep runs at ff_cold, the drift run and the 20 mismatch samples
 at ss_hot all finished. Gear integration at the 20 ns limit stopped in 1 of 4
 runs and cost 2.6 CPU s per simulated us against 1.6 for trapezoidal
 integration.
+
+In the CI run of commit e3ea0f8 every nominal run finished at every corner,
+but 2 of the 40 mismatch samples still stopped (ss_cold samples 12 and 20, at
+34.5 and 14.1 us), so the divergence is rarer, not gone, and stays in
+signoff/pending under convergence.
