@@ -55,8 +55,8 @@ xbenb   en_b     enbi     vdd12    vss   sg13g2_buf_1
 
 * The cells switch in picoseconds at ff_cold, far inside a time step, and the
 * Newton iterates at those steps swung their nodes by tens of volts. 100 fF
-* on every logic node gives edges of a few hundred picoseconds, which the
-* step control resolves. The clock needs no faster edge.
+* on every logic node slows each edge so that the step control follows it.
+* The clock needs no faster edge.
 
 xce1    clkb     vss      cap_cmim w=8.2u l=8.2u              $ 100 fF
 xce2    clkg     vss      cap_cmim w=8.2u l=8.2u

@@ -79,7 +79,9 @@ ss_hot and ff_cold. Every figure comes from the schematic. That run ended
 SIGNOFF FAIL, because two of the 40 mismatch samples stopped with 'timestep
 too small' (ss_cold samples 12 and 20) and their rows, vout_mc and
 vout_mc_sigma, had been taken off signoff/pending. They now stand there again
-with the convergence item, so the same failures give SIGNOFF OPEN. Every
+with the convergence item. The clean-clone CI run of commit fd8e4c2, which
+changed only that list and the documents, stopped on the same two samples at
+the same times and ended SIGNOFF OPEN. Every
 other row was met at every corner it names, ff_cold included, and both
 planted faults were caught. The macro is not signed off.
 
@@ -173,7 +175,8 @@ at a 10 ns step limit with a 1 ns first step (tran 1n ... 0 10n).
 | Longest single run | swap at ss_cold, 470 s of ngspice analysis time for 300 us |
 
 The project's budget is 200 CPU minutes and 30 minutes on 8 cores, and the
-run was within both. The CI run of commit 4e27e59, at a 1 ns step limit, took
+run was within both. The clean-clone run of commit fd8e4c2 took 176 CPU
+minutes and 25.2 minutes. The CI run of commit 4e27e59, at a 1 ns step limit, took
 433 CPU minutes and 61.2 minutes (4.1 CPU s per us at ss_cold). The step
 limit went first to 20 ns, which stopped at ff_cold when a window flag
 switched, and then to 10 ns (KLOVAN design failures met, section 21). The
@@ -196,7 +199,9 @@ unsettled waveform gives no value.
 Two circuit faults are planted by patches in tests/faults/. window_port_order
 swaps the thresholds of a window and is caught by row window_trip_hi.
 clamp_own_gate ties a clamp's gate to its own output and is caught by row
-idle. Both were caught in the CI run of section 2.
+idle. Both were caught in the CI runs of commits e3ea0f8 and fd8e4c2
+(fd8e4c2: window_trip_hi -1751.5 to -1750.3 mV against -1475 to -1425 mV,
+idle 36.0 to 37.8 mV against at most 20 mV, at every corner).
 
 Block benches in benches/blocks/ (blk_ea_dc, blk_rail, blk_drive, blk_ea,
 blk_loop, blk_swap and others) are run one at a time outside CI. The plan's
