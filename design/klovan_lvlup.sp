@@ -17,11 +17,10 @@ xmp1  outb  out   vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ng=1
 xmp2  out   outb  vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ng=1
 
 * reset pair
-* While vdd12 is absent both pull-downs are off and the latch would rest on
-* leakage alone, with out and outb both near vdd33. The off PMOS on outb
-* outleaks the 4 um pull-down at every corner, and the NMOS on out turns
-* outb high into out = 0. Neither conducts in a powered steady state.
-xpk   outb  vdd33 vdd33 vdd33 sg13_hv_pmos w=1u   l=0.45u ng=1
+* While vdd12 is absent both pull-downs are off, and leakage alone leaves the
+* latch bistable. The always-on xpk pulls outb high, and xnk then holds out
+* at 0. xpk conducts only while outb is low.
+xpk   outb  vss   vdd33 vdd33 sg13_hv_pmos w=0.3u l=60u   ng=1   $ about 0.5 uA at 3.3 V
 xnk   out   outb  vss   vss   sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * edge-rate capacitors

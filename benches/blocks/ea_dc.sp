@@ -21,12 +21,14 @@ xbias  on  ib_a  ib_b  vdd33  vdd33  vdd33  0  klovan_bias
 * Closed loop, pump replaced by its DC stand-in
 * ----------------------------------------------------------------------------
 
-* The rail is held near its level, and its source takes the current that
-* would reach the pump. A current-fed pump delivers half of that into the
-* output, which the F source draws.
+* The rail is held just below the rail clamp's knee at every corner, so the
+* series current is the pump's own. With the pump running the rail sits at
+* 2.0 to 2.35 V. The rail source takes the current that would reach the
+* pump, and a current-fed pump delivers half of that into the output, which
+* the F source draws.
 xe     tap  ref06  ctrl  start  hold  ib_a  en  vdd33  0  klovan_ea
 xd     ctrl  start  en  ph  ph  c1  c2  vdd33  0  klovan_drv
-vrail  xd.rail  0  2.3
+vrail  xd.rail  0  2.0
 xc     c1  c2  out  other  vref  on  tap  ref06  thr_hi  thr_lo  vdd33  0  klovan_core
 fpump  out  0  vrail  0.5
 rl     out  0  400k
