@@ -130,9 +130,11 @@ had no part in it. The table below gives its findings with the repairs made.
        narrow transconductor (2 um by 2 um with 40 kOhm), so ctrl regulates
        within 0.1 V of d1. The ctrl clamp, whose leakage loaded ctrl at hot,
        was removed.
-     - blk_ea_dc at the regulating ctrl: 67.7, 66.4, 62.7 and 70.5 dB, input
-       offset under 0.03 mV (tt, ss_cold, ss_hot, ff_cold). ctrl 0.85 to
-       0.95 V against d1 0.91 to 0.98 V. Rows vout_active and vout_mc.
+     - blk_ea_dc at the regulating ctrl, rail held at 2.0 V: 69.4, 65.4,
+       65.6 and 70.6 dB, input offset under 0.04 mV (tt, ss_cold, ss_hot,
+       ff_cold), and 66.4 to 70.4 dB at the crossings. ctrl 0.80 to 0.95 V
+       against d1 0.91 to 0.98 V. Runs of commit de0876f (KLOVAN block
+       benches at crossed corners). Rows vout_active and vout_mc.
    * - DR-11
      - Unlimited start-up drive: the rail reached vdd33, n1 and n2 rose over
        1 V above the grounded wells, and D2 saw 4.2 to 4.8 V.

@@ -313,3 +313,43 @@ In the CI run of commit e3ea0f8 every nominal run finished at every corner,
 but 2 of the 40 mismatch samples still stopped (ss_cold samples 12 and 20, at
 34.5 and 14.1 us), so the divergence is rarer, not gone, and stays in
 signoff/pending under convergence.
+
+Sample 20 at ss_cold stops at 14.1322 us in every rerun of its deck, and its
+Newton iterates were read from the start of the run in the same way. The
+failing point came 4.5 ns after an accepted point 2.3 ns long, 25 ns after a
+rising clock edge, where the dead-time inverter's output clkd crossed its
+threshold. In that one step the first iteration moved clkd from 0.93 to
+0.43 V, and the next ones carried the whole chain of NOR gate, buffer, level
+shifter, driver and pump node with it. The iterates cycled for about 60
+iterations, with ph1i (a 1.14 V node) at 5.97 V, ph1_h at 46.7 V and
+internal PSP nodes of the level shifter and the driver up to 124 V, then ran
+away to 8e18 V at iteration 73 and became non-finite at iteration 84.
+ngspice 45 raises the transient iteration limit to 100 whatever itl4 says,
+so the attempt ended with 2239 of the 2531 unknowns non-finite, and each of
+the 11 retries at a smaller step, down to 1.25e-20 s, started from that same
+vector. The retry failure is the simulator's. The first divergence is not
+prevented by a shorter step limit, since the failing step was under 5 ns,
+and a 5 ns limit cost 20 % more CPU time (81.7 against 68.1 CPU s for 40 us
+of the same sample). The same two samples, with the clock started 157 ns
+later, ran the whole 80 us: -1614.3 mV (sample 12) and -1601.7 mV (sample
+20), ripple 1.52 and 1.50 mV. With the clock started 157, 314 and 471 ns
+later both samples also ran 40 us each without a stop, as did samples 1 to 3
+at a 20 ns limit. These runs were made outside CI on the netlist of commit
+fd8e4c2. The convergence item and the two mismatch rows therefore stay in
+signoff/pending with a reason that starts with 'tool:'.
+
+22. Level shifter latched high with vdd12 absent
+================================================
+
+With vdd33 up and vdd12 at 0 V the level shifter's DC operating point held
+out at 2.65 to 3.12 V at every corner (bench blk_lvlup, out_unpowered_v),
+while a vdd33 ramp gave 0 V. Both pull-downs are off then, and the latch
+rested on leakage. The reset PMOS on outb was off with its gate on vdd33,
+and the 4 um pull-down that it had to beat leaked 2.5 to 30 times more than
+it (single-device runs at tt and ss_hot), so both latch states were stable.
+The reset PMOS now has its gate on vss and a 0.3 um by 60 um channel. It
+gives 0.3 to 0.75 uA while outb is low in operation and nothing in
+power-down, where every level shifter input is 0. A 0.5 um by 100 um device
+also worked but added 10 % to the rising delay, against 3 to 5 % now. out
+is now under 0.1 uV from the operating point at every corner and crossing
+(KLOVAN block benches at crossed corners, section 3, runs of commit de0876f).
