@@ -104,8 +104,8 @@ the schematic.
        bench lengths.
      - blocks CI
      - The CPU cost is measured on the macro and written in the README.
-     - README, section 4: 172 CPU minutes and 24.6 minutes, CI run of
-       commit e3ea0f8.
+     - README, section 4: 183 CPU minutes and 26.2 minutes, CI run of
+       commit f7ba5aa.
 
 2. Findings of the review of the first macro
 ============================================
@@ -179,8 +179,8 @@ had no part in it. The table below gives its findings with the repairs made.
      - Benches start near their final state and are as long as their figures
        need. Edge-rate capacitors make the Newton divergence at logic
        edges rare, and the step limit is 10 ns.
-     - README, section 4: 172 CPU minutes and 24.6 minutes, CI run of
-       commit e3ea0f8.
+     - README, section 4: 183 CPU minutes and 26.2 minutes, CI run of
+       commit f7ba5aa.
 
 3. Findings of the review of the revised plan
 =============================================
@@ -231,8 +231,8 @@ coverage are given in the following table.
      - The CI estimate left out runs.
      - blocks CI
      - Every run is counted.
-     - README, section 4: 172 CPU minutes and 24.6 minutes, CI run of
-       commit e3ea0f8.
+     - README, section 4: 183 CPU minutes and 26.2 minutes, CI run of
+       commit f7ba5aa.
 
 4. Cases of the second reader
 =============================

@@ -336,7 +336,10 @@ later, ran the whole 80 us: -1614.3 mV (sample 12) and -1601.7 mV (sample
 later both samples also ran 40 us each without a stop, as did samples 1 to 3
 at a 20 ns limit. These runs were made outside CI on the netlist of commit
 fd8e4c2. The convergence item and the two mismatch rows therefore stay in
-signoff/pending with a reason that starts with 'tool:'.
+signoff/pending with a reason that starts with 'tool:'. In the CI run of
+commit f7ba5aa, with the level shifter changed (section 22), samples 12 and
+20 finished and ss_cold sample 16 stopped at 70.8 us instead. With the clock
+started 157 ns later it ran its 80 us to -1612.9 mV, outside CI.
 
 22. Level shifter latched high with vdd12 absent
 ================================================
