@@ -334,12 +334,14 @@ of the same sample). The same two samples, with the clock started 157 ns
 later, ran the whole 80 us: -1614.3 mV (sample 12) and -1601.7 mV (sample
 20), ripple 1.52 and 1.50 mV. With the clock started 157, 314 and 471 ns
 later both samples also ran 40 us each without a stop, as did samples 1 to 3
-at a 20 ns limit. These runs were made outside CI on the netlist of commit
-fd8e4c2. The convergence item and the two mismatch rows therefore stay in
-signoff/pending with a reason that starts with 'tool:'. In the CI run of
-commit f7ba5aa, with the level shifter changed (section 22), samples 12 and
-20 finished and ss_cold sample 16 stopped at 70.8 us instead. With the clock
-started 157 ns later it ran its 80 us to -1612.9 mV, outside CI.
+at a 20 ns limit, which cost 71 CPU s for each 40 us run against 68 to 84 s
+for those of samples 12 and 20 at 10 ns. These runs were made outside CI on
+the netlist of commit fd8e4c2. The convergence item and the two mismatch
+rows therefore stay in signoff/pending with a reason that starts with
+'tool:'. In the CI run of commit f7ba5aa, with the level shifter changed
+(section 22), samples 12 and 20 finished and ss_cold sample 16 stopped at
+70.8 us instead. With the clock started 157 ns later it ran its 80 us to
+-1612.9 mV, outside CI.
 
 22. Level shifter latched high with vdd12 absent
 ================================================

@@ -176,16 +176,19 @@ step limit with a 1 ns first step (tran 1n ... 0 10n).
 | `make swap` on a fresh clone of commit f7ba5aa, empty HOME | 8.6 minutes of wall time to its plot (518 CPU s), against 24.6 minutes at the 1 ns step limit |
 
 The project's budget is 200 CPU minutes and 30 minutes on 8 cores, and the
-run was within both. A second clean-clone run, of commit a3ef471, which
+run was within both, but the two later runs below were not, so the budget
+is not met on every run. A second clean-clone run, of commit a3ef471, which
 changed only documents, an hour later on the same machine, ended the same way
 (SIGNOFF OPEN, the same sample stopped) with the same number of time points
 in each of its 58 ngspice runs, but took 236 CPU minutes (14180 s) and 33.5
 minutes, 18 % and 12 % over the budget. The swap at ss_cold took 633 s
-against 482 s. The work was the same, so the machine ran slower, and the
+against 482 s. A third run, of commit 2da7501 (documents only again), took
+234 CPU minutes (14028 s) and 33.2 minutes, with the same verdict and the
+same time points. The work was the same, so the machine ran slower, and the
 budget holds only with a margin of 8 % on a machine as fast as in the first
-run. A longer step limit does not help at ss_cold: 20 ns cost 71 CPU s for
-40 us of a mismatch sample against 68 s at 10 ns (KLOVAN design failures met,
-section 21). The CI run of commit 4e27e59, at a 1 ns step limit,
+run. A longer step limit does not help at ss_cold: at 20 ns a 40 us run of a
+mismatch sample cost 71 CPU s, against 68 to 84 s at 10 ns (KLOVAN design
+failures met, section 21). The CI run of commit 4e27e59, at a 1 ns step limit,
 took 433 CPU minutes and 61.2 minutes (4.1 CPU s per us at ss_cold). The
 step limit went first to 20 ns, which stopped at ff_cold when a window flag
 switched, and then to 10 ns (KLOVAN design failures met, section 21). A 5 ns
