@@ -5,12 +5,26 @@
 PYTHON  ?= python3
 CONFIG  := signoff/klovan.toml
 CORNER  ?= tt
+SAMPLES ?= 0
 
-.PHONY: deps swap test pytest signoff bench cases crossings crossing-runs clean
+.PHONY: help deps swap test pytest signoff bench cases start-values crossings crossing-runs clean
 
-# Python packages the measurements and plots import
+help:
+	@echo "make swap                    typical swap bench and doc/swap_tt.png"
+	@echo "make test                    unit tests, then the whole sign-off"
+	@echo "make pytest                  unit tests of the measurement code"
+	@echo "make bench BENCH=steady      one bench at CORNER (tt), SAMPLES mismatch samples (0)"
+	@echo "make cases                   regenerate the test waveforms in tests/cases"
+	@echo "make start-values            regenerate benches/start.toml from bench settle"
+	@echo "make crossings               block benches at the crossed corners"
+	@echo "make records                 light-load and restart records"
+	@echo "make clean                   remove build/ and spec/"
+
+# Python packages the measurements and plots import. Debian marks its own
+# Python as externally managed, and the packages go into it all the same.
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	PIP_BREAK_SYSTEM_PACKAGES=1 PIP_ROOT_USER_ACTION=ignore PIP_NO_CACHE_DIR=1 \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # typical swap bench and a plot of both outputs
 swap: deps
@@ -26,12 +40,29 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-# one bench at one corner, e.g. make bench BENCH=steady CORNER=ss_cold
+# one bench at one corner, e.g. make bench BENCH=mc CORNER=ss_cold SAMPLES=20
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 cases:
 	$(PYTHON) tests/make_cases.py
+
+# ----------------------------------------------------------------------------
+# Typed start values of swap, powerdown and mc, one settle run a corner
+# ----------------------------------------------------------------------------
+
+START_CORNERS := tt ss_cold ss_hot ff_cold
+
+start-values:
+	@mkdir -p build; status=0; pids=""; \
+	for corner in $(START_CORNERS); do \
+		signoff sim $(CONFIG) settle --corner $$corner --samples 0 --out build/start/$$corner \
+			>build/start-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	[ $$status -eq 0 ] || { echo "start-values: a settle run failed, see build/start-*.log"; exit 1; }
+	$(PYTHON) -m klovan.bench table $(foreach corner,$(START_CORNERS),build/start/$(corner)/spec/settle/$(corner)/start.toml) >build/start.toml
+	mv build/start.toml benches/start.toml
 
 # ----------------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
@@ -74,3 +105,45 @@ FORCE:
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Light-load and restart records, outside CI
+# ----------------------------------------------------------------------------
+
+RECORD_CONFIG   := benches/records.toml
+RECORDS_OUT     ?= build/records
+LIGHT_RECORDS   := open_start open_restart half_start half_restart
+LIGHT_CORNERS   := tt ff_cold
+RESTART_RECORDS := restart_20 restart_60
+RESTART_CORNERS := ss_cold ff_cold
+RECORD_RUNS     := $(foreach bench,$(LIGHT_RECORDS),$(foreach corner,$(LIGHT_CORNERS),$(RECORDS_OUT)/$(bench)/$(corner).time)) \
+                   $(foreach bench,$(RESTART_RECORDS),$(foreach corner,$(RESTART_CORNERS),$(RECORDS_OUT)/$(bench)/$(corner).time))
+
+.PHONY: records record-runs
+
+# every record at its corners, four runs at a time, then a summary
+# e.g. make records RECORDS_OUT=/tmp/records to keep build/ untouched
+records:
+	@test -x /usr/bin/time || { echo "records: GNU time not found at /usr/bin/time"; exit 1; }
+	@status=0; \
+	$(MAKE) --no-print-directory -j 4 -k record-runs || status=1; \
+	total=0; \
+	for run in $(RECORD_RUNS); do \
+		base=$${run%.time}; bench=$$(basename $$(dirname $$base)); corner=$$(basename $$base); \
+		user=$$(sed -n 's/.*User time (seconds): //p' $$run); \
+		system=$$(sed -n 's/.*System time (seconds): //p' $$run); \
+		cpu=$$(echo "$$user $$system" | awk '{printf "%.1f", $$1 + $$2}'); \
+		total=$$(echo "$$total $$cpu" | awk '{printf "%.1f", $$1 + $$2}'); \
+		echo "$$bench $$corner: cpu_s=$$cpu, exit $$(sed -n 's/.*Exit status: //p' $$run)"; \
+		{ grep -h "^$$bench $$corner: " $$base.log || tail -n 3 $$base.log; } | sed 's/^/    /'; \
+	done; \
+	echo "records: $$total CPU seconds in all"; \
+	exit $$status
+
+record-runs: $(RECORD_RUNS)
+
+# One run a target, never up to date, as for the crossings
+$(RECORDS_OUT)/%.time: FORCE
+	@mkdir -p $(dir $@)
+	/usr/bin/time -v -o $@ signoff sim $(RECORD_CONFIG) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) \
+		--samples 0 --out $(RECORDS_OUT)/$* -j 1 >$(RECORDS_OUT)/$*.log 2>&1

@@ -14,12 +14,21 @@ vdd    vdd33  0      {vdd}
 vdd12  vdd12  0      {vdd12}
 vrefs  vrefs  0      1.2
 rref   vrefs  vref   100
-von    on     0      {vdd}
+von    ons    0      pwl(0 0 1u 0 1.005u {vdd})
+ron    ons    on     1k
+
+* ----------------------------------------------------------------------------
+* Swept output and rated load
+* ----------------------------------------------------------------------------
 
 * The output is swept down and back up at 4 mV/us, slow against the
-* divider and comparator, so the two crossings of each flag straddle its
-* trip point by its hysteresis and delay alone.
-vout   out    0      pwl(0 -1.2 5u -1.2 205u -2.0 405u -1.2)
+* divider, comparator and the 1 us source time constant, so the two
+* crossings of each flag straddle its trip point by its hysteresis and
+* delay alone. Levels are read on out, after the source resistance.
+vout   drive  0      pwl(0 -1.2 5u -1.2 205u -2.0 405u -1.2)
+rsrc   drive  out    1k
+cload  out    0      1n
+rload  out    0      400k
 
 * ----------------------------------------------------------------------------
 * Blocks
@@ -44,16 +53,17 @@ xll    lol lo vdd12 0 sg13g2_inv_1
 run
 let half = v(vdd12)[0]/2
 
-* hi falls as the output passes -1.450 V going down
-meas tran t_hi_dn when v(hi)=$&half fall=1
-meas tran t_hi_up when v(hi)=$&half rise=1
-meas tran t_lo_dn when v(lo)=$&half rise=1
-meas tran t_lo_up when v(lo)=$&half fall=1
+* hi falls as the output passes -1.450 V going down. Flags are read from
+* the start of the sweep, because hi also rises when on does.
+meas tran t_hi_dn when v(hi)=$&half fall=1 td=5u
+meas tran t_hi_up when v(hi)=$&half rise=1 td=5u
+meas tran t_lo_dn when v(lo)=$&half rise=1 td=5u
+meas tran t_lo_up when v(lo)=$&half fall=1 td=5u
 meas tran v_hi_dn find v(out) at=t_hi_dn
 meas tran v_hi_up find v(out) at=t_hi_up
 meas tran v_lo_dn find v(out) at=t_lo_dn
 meas tran v_lo_up find v(out) at=t_lo_up
-meas tran iwin avg i(vdd) from=1u to=5u
+meas tran iwin avg i(vdd) from=3u to=5u
 
 let trip_hi_mv = (v_hi_dn + v_hi_up)*500
 let trip_lo_mv = (v_lo_dn + v_lo_up)*500

@@ -50,6 +50,24 @@ XW4  cz vss cparasitic c=20f
 * nothing winds up. A flag, not a timer, releases it.
 XH   cz hold start vss sg13_hv_nmos w=2u l=0.5u
 
+* Preset at every rise of en. A restart after a short power-down finds the
+* output still inside the window and cz drained through R_z, so hold alone
+* would not engage. XHP puts cz on the replica for a few clock cycles, and
+* the flag only extends that hold.
+XHP  cz preset start vss sg13_hv_nmos w=2u l=0.5u
+XRD  en ed vss rhigh w=0.5u l=680u                     $ 2 MOhm
+XCD  ed vss cap_cmim w=37u l=37u                       $ 2 pF, preset of about 2.5 us
+XDD  ed enb vss vss sg13_hv_nmos w=0.5u l=0.5u         $ re-armed as soon as en falls
+
+* preset = en and not ed, with a threshold near mid-rail
+XPP1 pn enb vdd33 vdd33 sg13_hv_pmos w=0.5u l=2u
+XPP2 preset ed pn vdd33 sg13_hv_pmos w=0.5u l=2u
+XPN1 preset enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XPN2 preset ed vss vss sg13_hv_nmos w=0.5u l=4u
+XW9  ed vss cparasitic c=5f
+XW10 pn vss cparasitic c=2f
+XW11 preset vss cparasitic c=5f
+
 * Anti-windup clamp after the release. XQ is far weaker than its replica
 * XQR, so it stays off in regulation, the 8 uA load included, and sinks the
 * amplifier's current only once cz passes start by about 0.3 V.

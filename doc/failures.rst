@@ -17,10 +17,10 @@ the output overshot the -1.600 V target by about 200 mV. The amplifier
 integrates on C_c while the pump ramps the output, so a smaller C_c winds the
 control node further past its final value. C_c went back to 16 pF, with about
 80 mV of overshoot. Once the start hold and the string were mended (sections 6
-and 7), C_c became 5 pF, and the start from 0 V overshoots by about 230 mV at
-tt again (bench blk_ea). The clamp on ctrl does not stop the compensation node
-from winding up during the ramp. Release 0.2 removed the cause (sections 12
-and 13).
+and 7), C_c became 5 pF, and the start from 0 V overshot by about 230 mV at
+tt again (bench blk_ea). The clamp then on ctrl did not stop the compensation
+node from winding up during the ramp. Release 0.2 removed the cause with the
+clamps of section 13, and C_c is now 3.5 pF (section 11).
 
 2. Pump current limited at the slow corner
 ===========================================
@@ -28,10 +28,11 @@ and 13).
 A first drive with 20 kOhm of transconductor degeneration, a 1:4 mirror and
 smaller flying capacitors gave about 23 uA of series current at ss_cold with
 ctrl at 1.2 V (bench blk_pump), too little to win a channel swap against the
-new channel's own clamp. The degeneration is 10 kOhm, the mirror is 1:6 (six
-series units), the flying capacitors are 30 pF and the transfer devices are
-20 um wide. The pump now gives about 24 uA of output current at tt with the
-output held at -1.6 V.
+new channel's own clamp. The degeneration went to 10 kOhm, the mirror to 1:6
+(six series units), the flying capacitors to 30 pF and the transfer devices to
+20 um, and the pump then gave about 24 uA of output current at tt with the
+output held at -1.6 V. The mirror, capacitors and transfer devices are kept,
+and the degeneration is now 40 kOhm on a narrower transconductor (section 10).
 
 3. No operating point for the whole macro
 ==========================================
@@ -41,7 +42,8 @@ ngspice found no DC operating point of the macro at any gmin or source step
 logic alone converge. The benches therefore start the transient from initial
 conditions (tran ... uic) with pd asserted, the outputs set by .ic, and every
 other node at 0 V, which is also the power-up state the level shifters are
-designed for.
+designed for. The regulating benches also set the rail and the compensation
+node (section 18).
 
 4. Time step collapse at clock edges
 =====================================
@@ -61,9 +63,10 @@ the 27 steady runs that had finished at the slow and fast corners failed, betwee
 n-wells of the clock drivers' PMOS on vdd33 instead of the rail, all six ran
 to 100 us. With the pump diodes' junctions removed (a diagnostic only), five
 of six did. The drivers' drain junctions forward-biased into the rail at the
-clock edges. The driver wells are now on vdd33, and the benches keep
-trapezoidal integration, the relaxed tolerances, the shunt and the 1 ns step
-limit.
+clock edges. The driver wells are now on vdd33. The benches keep trapezoidal
+integration, the relaxed tolerances and the shunt. They kept the 1 ns step
+limit until it became 10 ns with a 1 ns first step (tran 1n ... 0 10n,
+section 21).
 
 5. Delay lines dominated the simulation time
 =============================================
@@ -72,7 +75,9 @@ The first clock generator made its dead time and its break-before-make delay
 with two lines of 32 delay cells, some 600 transistors, which was 70 % of the
 macro's devices. Each line is now an rhigh and cap_cmim RC section between two
 inverters (bench blk_clkgen, tt: 10.3 ns dead time at the 3.3 V drivers and
-22 ns break-before-make, as before 10.0 ns and 10.2 ns).
+22 ns break-before-make, as before 10.0 ns and 10.2 ns). The same bench gave
+13.1 and 26.2 ns at tt in the runs of commit de0876f, after the edge-rate
+capacitors of section 21 (KLOVAN block benches at crossed corners, section 3).
 
 6. Start-up glitch from a slow reference string
 ================================================
@@ -82,8 +87,9 @@ overshot by 230 mV (bench blk_loop, tt). The string was made of 860 kOhm units
 (33 MOhm in all), so ref06 took over 10 us to reach 0.6 V after on rose, and
 the amplifier saw a large false error when its start hold released at 3.5 us.
 In the same run the 900 kOhm replica feed had not yet charged C_c to the start
-value. The string now uses 80 kOhm units (3 MOhm), which settle within 2 us,
-and the start hold lasts about 8 us. The overshoot fell to 46 mV.
+value. The string now uses 80 kOhm units (3 MOhm), which settle within 2 us.
+The start hold was lengthened to about 8 us, and the overshoot fell to 46 mV.
+The hold has since been tied to the window flag (section 13).
 
 7. Slow settling tail with a low compensation zero
 ===================================================
@@ -91,33 +97,41 @@ and the start hold lasts about 8 us. The overshoot fell to 46 mV.
 With R_z at 3.6 MOhm and C_c at 16 pF (then 9 pF) the output took more than
 100 us to settle within 1 mV after a start from -1.600 V (bench blk_loop, tt),
 with a tail of about 50 us time constant. The zero sat at a tenth of the
-crossover. C_c is now 5 pF, which puts the zero near a third of the crossover,
-and the same run settles at -1.606 V within 80 us. A load step from 4 to 8 uA
-recovers with no second extremum (bench loadstep in the CI run of commit
-c52b3a0: 25.9 mV dip at tt and 21.3 mV at ff_cold).
+crossover. C_c went to 5 pF, which put the zero near a third of the
+crossover, and the same run settled at -1.606 V within 80 us. A load step from
+4 to 8 uA recovered with no second extremum (bench loadstep in the CI run of
+commit c52b3a0: 25.9 mV dip at tt and 21.3 mV at ff_cold). The loop was
+changed again in section 11. In the CI run of commit f7ba5aa the same step
+gave a dip of 10.4, 7.5 and 11.6 mV at tt, ss_cold and ss_hot, with a ring
+ratio of 0 at every corner.
 
 8. No settled output within 100 us at the slow corners
 =======================================================
 
-Bench steady starts channel A with its output at -1.600 V and the flying and
-rail capacitors discharged. Before the drive recharges them, the output sags
-by about 55 mV, and the amplifier then overshoots by 35 to 65 mV. At ss_cold
-and ss_hot the tail that follows still moves 2.4 and 8 mV in the last 20 us
-of the 100 us run (bench steady, ss_cold and ss_hot), so the measurement gives
-no value and rows vout_active, vout_mc and vout_mc_sigma are listed in
-signoff/pending. A longer run would double the cost of the 40 mismatch runs,
-and the cause is the slow tail of the loop, which release 0.2 removed
-(section 11).
+Bench steady started channel A with its output at -1.600 V and the flying and
+rail capacitors discharged. Before the drive recharged them, the output sagged
+by about 55 mV, and the amplifier then overshot by 35 to 65 mV. At ss_cold
+and ss_hot the tail that followed still moved 2.4 and 8 mV in the last 20 us
+of the 100 us run (bench steady, ss_cold and ss_hot), so the measurement gave
+no value and rows vout_active, vout_mc and vout_mc_sigma were listed in
+signoff/pending. A longer run would have doubled the cost of the 40 mismatch
+runs, and the cause was the slow tail of the loop, which release 0.2 removed
+(section 11). The steady runs now start with the rail set (section 18), and
+vout_active has been met at every corner since the CI run of commit e3ea0f8.
+In the CI run of commit f7ba5aa the two mismatch rows were still open, for
+the ngspice stop of section 21.
 
 9. Slow return of the old output after a swap
 ==============================================
 
-After a swap the old output returns to 0 V more slowly than the 80 us planned
-for its clamp and load: it is still at -0.3 V 240 us after the swap (bench
-swap, tt, doc/swap_tt.png). The weak clamp saturates at a few microamperes
-while the output is far below 0 V, so the return is close to a ramp until the
-last few hundred millivolts. No row holds this time, and it is recorded here
-for the datasheet.
+After a swap the old output returned to 0 V more slowly than the 80 us
+planned for its clamp and load, and it was still at -0.3 V 240 us after the
+swap (bench swap, tt). The weak clamp saturated at a few microamperes while
+the output was far below 0 V, so the return was close to a ramp until the
+last few hundred millivolts. The clamp was made stronger (section 14). Since
+release 0.2 part 1 the project's own rows swap_idle and swap_idle_time hold
+the old output after a swap. In the CI run of commit f7ba5aa swap_idle_time
+was 148.9, 168.7, 177.7 and 132.3 us at tt, ss_cold, ss_hot and ff_cold.
 
 10. Amplifier gain lost to a load in triode
 ===========================================
@@ -131,8 +145,13 @@ wide devices near weak inversion (8 um by 40 um under 32 um by 4 um), and the
 transconductor is a narrow 2 um by 2 um device with 40 kOhm of rhigh
 degeneration, so ctrl regulates within 0.1 V of d1. The cause of the low
 gain at hot was also the ctrl clamp of two NMOS diodes, whose leakage loaded
-ctrl, and it was removed. Bench blk_ea_dc now gives 67.7, 66.4, 62.7 and
+ctrl, and it was removed. Bench blk_ea_dc then gave 67.7, 66.4, 62.7 and
 70.5 dB at the regulating ctrl (tt, ss_cold, ss_hot, ff_cold, commit 99b924d).
+That bench held the rail at 2.3 V, above the rail clamp's knee at the fast
+corners, and the first crossing runs (commit aea262a) gave 46.3 dB at
+ff_hot_low and 49.3 dB at ff_cold_wcs. It now holds the rail at 2.0 V and
+gives 65.4 to 70.6 dB at all seven corners (runs of commit de0876f, KLOVAN
+block benches at crossed corners, section 3).
 
 11. Loop too slow with a strong-inversion input pair
 =====================================================
@@ -161,11 +180,12 @@ inside -1.450 V. After the release the ramp still carries the output past the
 target, and with the rail free to reach 2.6 V the overshoot was 51 mV at tt
 and 58 mV at ss_cold (bench blk_ea on a working copy). A weak clamp keeps cz below the replica
 plus about 0.3 V, and the rail clamp (two PMOS diodes driving an NMOS shunt)
-holds the rail near 2.5 V during the ramp. The overshoot is now 22.5 mV at
+holds the rail near 2.5 V during the ramp. The overshoot became 22.5 mV at
 tt, 5.2 mV at ss_cold, 19.6 mV at ss_hot and 28.9 mV at ff_cold (bench blk_ea,
-commit 99b924d). A
-tighter cz clamp loaded the amplifier in regulation, because the 8 uA load
-needs ctrl up to 0.25 V above the replica (ss_cold).
+commit 99b924d), and 22.5, 5.3, 19.6 and 29.0 mV in the runs of commit
+de0876f (KLOVAN block benches at crossed corners, section 3). A tighter cz
+clamp loaded the amplifier in regulation, because the 8 uA load needs ctrl up
+to 0.25 V above the replica (ss_cold).
 
 14. Old output cleared too slowly after a swap
 ===============================================
@@ -220,10 +240,11 @@ after sel at ss_cold (bench swap, ss_cold, on a working copy). The rail
 clamp's chain nodes (cp1, cp2) and the new amplifier nodes had no wire load,
 so their exponential devices faced a node with almost no capacitance. With
 estimated wire loads on every new node the same run finished, with the new
-output settled at -1600.9 mV after 106 us. The runs at ff_cold still stop
+output settled at -1600.9 mV after 106 us. The runs at ff_cold still stopped
 (steady and loadstep at 41.1 us, startup at 3.8 us, swap at 22.1 us), and so
-did 4 of the 40 mismatch samples (CI run of commit 692dd4d, signoff/pending,
-convergence).
+did 4 of the 40 mismatch samples (CI run of commit 692dd4d). Every nominal
+run has finished at every corner since the CI run of commit e3ea0f8
+(section 21).
 
 18. Charged flying capacitors at the start of a steady run
 ===========================================================
@@ -280,8 +301,9 @@ smaller step starting from that non-finite iterate (down to a step of
 
 The level shifters now carry 150 fF on each latch node and 50 fF on the
 inverted input, and every logic node of the clock generator carries 100 fF,
-all cap_cmim. The diagnostic copies at a 20 ns step limit, 80 us each with
-the clock delayed in 157 ns steps, gave these stops.
+all cap_cmim. The diagnostic copies, 80 us each with the clock delayed in
+157 ns steps and at a 20 ns step limit where no other is named, gave the
+stops in the following table.
 
 ======================================================  ==========  ================
 Copy                                                    Stopped     First stops (us)
@@ -294,6 +316,8 @@ both                                                    0 of 12
 both, 10 ns limit                                       0 of 4
 both, 5 ns limit                                        0 of 8
 ======================================================  ==========  ================
+
+None of the 8 runs with both capacitors at the 5 ns limit stopped.
 
 With both at the 20 ns limit, the worst point over the same two clock periods took 20
 iterations, and no iterate exceeded 30 V. The first product run at a 20 ns
@@ -314,11 +338,11 @@ but 2 of the 40 mismatch samples still stopped (ss_cold samples 12 and 20, at
 34.5 and 14.1 us), so the divergence is rarer, not gone, and stays in
 signoff/pending under convergence.
 
-Sample 20 at ss_cold stops at 14.1322 us in every rerun of its deck, and its
-Newton iterates were read from the start of the run in the same way. The
-failing point came 4.5 ns after an accepted point 2.3 ns long, 25 ns after a
-rising clock edge, where the dead-time inverter's output clkd crossed its
-threshold. In that one step the first iteration moved clkd from 0.93 to
+On the netlist of commit fd8e4c2, sample 20 at ss_cold stopped at 14.1322 us
+in every rerun of its deck, and its Newton iterates were read from the start
+of the run in the same way. The failing point came 4.5 ns after an accepted
+point 2.3 ns long, 25 ns after a rising clock edge, where the dead-time
+inverter's output clkd crossed its threshold. In that one step the first iteration moved clkd from 0.93 to
 0.43 V, and the next ones carried the whole chain of NOR gate, buffer, level
 shifter, driver and pump node with it. The iterates cycled for about 60
 iterations, with ph1i (a 1.14 V node) at 5.97 V, ph1_h at 46.7 V and
@@ -356,5 +380,42 @@ The reset PMOS now has its gate on vss and a 0.3 um by 60 um channel. It
 gives 0.3 to 0.75 uA while outb is low in operation and nothing in
 power-down, where every level shifter input is 0. A 0.5 um by 100 um device
 also worked but added 10 % to the rising delay, against 3 to 5 % now. out
-is now under 0.1 uV from the operating point at every corner and crossing
-(KLOVAN block benches at crossed corners, section 3, runs of commit de0876f).
+is now under 1 uV from the operating point at every corner and crossing, with
+0.34 uV at ff_hot_low the largest (KLOVAN block benches at crossed corners,
+section 3, runs of commit de0876f).
+
+23. First-step stop of a start with every slow node typed
+=========================================================
+
+The swap and powerdown benches and the mismatch bench start regulating, with
+232 nodes typed at their settled values (benches/start.toml, written by bench
+settle at each corner). With uic the first powerdown run at ss_cold stopped
+with 'timestep too small' at 3e-16 s, on its first time point, while the same
+deck ran at tt (working tree of commit bba1270). uic starts every node that
+is not typed at 0 V, and that includes the nodes inside the devices: the
+internal node of each cap_cmim, the PSP internal nodes and the stack nodes of
+the standard cells. Their terminals sat at typed levels of up to 3.1 V, so the
+first step began with volts across series resistances of a few ohms. The
+command benches now give the typed values without uic, so ngspice holds them
+while it solves the operating point of every other node, and the transient
+starts from that solution. The same ss_cold deck then ran its 110 us. At
+ff_cold, where both ran, the output over the five clock periods before the
+power-down was -1600.9 mV from the solved start and -1587.1 mV from the uic
+start, which sagged first. A start whose operating point does not converge,
+or converges only through ngspice's transient fallback, fails the bench.
+
+24. Restart from a drained compensation node
+============================================
+
+After a short power-down the output is still inside the window, so the
+window's hi flag stays low and does not engage the start hold, while cz has
+drained through R_z once ctrl was grounded. The loop then restarted from a
+discharged compensation node (KLOVAN design review, DR-23 and DR-34). Every
+rise of en now sets cz on the replica for 2.0 to 4.2 us, 3 to 6 clock
+periods, with an RC one-shot in the amplifier (2 MOhm and 2 pF into a NOR of
+en and its delayed copy), and the flag only extends the hold (block run of
+the one-shot at tt, ss_cold and ff_cold, working tree of commit bba1270). A
+restart after 35 us of power-down at ss_cold overshot by 6.5 mV with the
+preset and 6.4 mV on a copy with the preset switch held off, so at that
+length the loop recovers without it. The restarts after 20 and 60 us are in
+KLOVAN records outside CI.

@@ -349,25 +349,66 @@ def _inside(t, start, stop):
     return inside
 
 
-def largest_pair(t, nodes, pairs, start=None, stop=None):
-    """Largest abs(v_a - v_b) over the pairs, with its pair and time."""
+def _differences(t, nodes, pairs):
+    """abs(v_a - v_b) of each pair, after checking every node's waveform."""
     t = np.asarray(t, dtype=float)
     if not pairs:
         raise MeasureError("no terminal pairs given")
-    largest = None
+    differences = []
     for first, second in pairs:
         for name in (first, second):
             if name not in nodes:
                 raise MeasureError(f"no node {name}")
         _, a = _waveform(t, nodes[first])
         _, b = _waveform(t, nodes[second])
-        inside = _inside(t, start, stop)
-        difference = np.abs(a - b)[inside]
-        index = int(np.argmax(difference))
-        if largest is None or difference[index] > largest[0]:
-            largest = (float(difference[index]), (first, second),
+        differences.append(np.abs(a - b))
+    return t, differences
+
+
+def largest_pair(t, nodes, pairs, start=None, stop=None):
+    """Largest abs(v_a - v_b) over the pairs, with its pair and time."""
+    t, differences = _differences(t, nodes, pairs)
+    inside = _inside(t, start, stop)
+    largest = None
+    for (first, second), difference in zip(pairs, differences):
+        index = int(np.argmax(difference[inside]))
+        if largest is None or difference[inside][index] > largest[0]:
+            largest = (float(difference[inside][index]), (first, second),
                        float(t[inside][index]))
     return largest
+
+
+def pair_envelope(t, nodes, pairs):
+    """Largest abs(v_a - v_b) over the pairs at each time point."""
+    _, differences = _differences(t, nodes, pairs)
+    return np.max(differences, axis=0)
+
+
+def largest(t, v, start=None, stop=None):
+    """Largest value of v between start and stop."""
+    t, v = _waveform(t, v)
+    return float(np.max(v[_inside(t, start, stop)]))
+
+
+def time_above(t, v, level, start=None, stop=None):
+    """Total time that the piecewise-linear v spends above level."""
+    t, v = _waveform(t, v)
+    level = float(level)
+    if not math.isfinite(level):
+        raise MeasureError(f"level {level} is not finite")
+    start, stop = _window(t, start, stop)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    low, high = values[:-1] - level, values[1:] - level
+    span = np.diff(times)
+
+    # Each segment counts whole above, not at all below, or to its crossing
+    above = np.where((low > 0) & (high > 0), span, 0.0)
+    crossing = (low > 0) != (high > 0)
+    share = np.where(low > 0, low, high) / np.where(crossing, np.abs(high - low), 1.0)
+    above = np.where(crossing, span * share, above)
+    return float(np.sum(above))
 
 
 def farthest_from(t, v, target, start=None, stop=None):

@@ -14,6 +14,8 @@ TARGET      = -1.6
 LOGIC_HIGH  = 0.6
 LOAD_STEP   = 4e-6
 IDLE_BAND   = 20e-3
+SETTLED     = 20e-6
+EDGE_GUARD  = 1e-6
 
 # Window flags (win_a_hi, win_a_lo, win_b_hi, win_b_lo) in each mode
 FLAGS = {
@@ -95,20 +97,19 @@ def idle_time(time, out, start):
 
 
 def bulk_current(data, time, stop):
-    """Stage-1 junction current into the grounded n-well, last 20 us."""
+    """Stage-1 junction current into the grounded n-well, mean settled, peak whole run."""
     prefix = "@n.xdut.xcha.xcore"
     current = data[f"{prefix}.xd1.nsg13_hv_pmos[ijd]"] + data[f"{prefix}.xd2.nsg13_hv_pmos[ijs]"]
-    inside = time >= stop - 20e-6
-    report("ibulk1_na", lambda: measure.mean_over_periods(time, current, PERIOD, stop - 20e-6, stop), 1e9)
-    report("ibulk1_peak_na", lambda: np.max(current[inside]), 1e9)
+    report("ibulk1_na", lambda: measure.mean_over_periods(time, current, PERIOD, stop - SETTLED, stop), 1e9)
+    report("ibulk1_peak_na", lambda: np.max(current), 1e9)
 
 
 def supply_current(data):
     return -(data["i(vdd)"] + data["i(vdd12)"] + data["i(vref)"])
 
 
-def stress(data, channel):
-    """Largest voltage across a terminal pair of the pump and clamp."""
+def stress_envelope(data, channel):
+    """Largest voltage across a terminal pair of the pump and clamp, at each point."""
     prefix = f"xdut.xch{channel}"
     out, other = ("out_a", "out_b") if channel == "a" else ("out_b", "out_a")
     nodes = {name: data[f"v({prefix}.xcore.{name})"] for name in ("n1", "n2")}
@@ -118,7 +119,16 @@ def stress(data, channel):
     nodes["vss"] = np.zeros_like(data["time"])
     pairs = [("n1", "vss"), ("n2", "n1"), ("out", "n2"), ("n2", "vss"), ("n1", "c1"),
              ("n2", "c2"), ("out", "other"), ("out", "vss"), ("other", "vss")]
-    return measure.largest_pair(data["time"], nodes, pairs)[0]
+    return measure.pair_envelope(data["time"], nodes, pairs)
+
+
+def stress(data, channel, stop):
+    """Stress over the settled window, and the burst of the whole run above it."""
+    time = data["time"]
+    envelope = stress_envelope(data, channel)
+    settled = report("vstress_v", lambda: measure.largest(time, envelope, stop - SETTLED, stop))
+    report("vstress_burst_v", lambda: measure.largest(time, envelope))
+    report("vstress_burst_us", lambda: measure.time_above(time, envelope, settled), 1e6)
 
 
 def flags(data, at):
@@ -145,8 +155,9 @@ def steady():
     report("ripple_mv", lambda: measure.ripple_pp(time, out_a, PERIOD, cycles=4, stop=stop), 1e3)
     report("idle_mv", lambda: idle(time, out_b, 40e-6), 1e3)
     report("idd_ua", lambda: measure.mean_over_periods(time, supply_current(data), PERIOD,
-                                                         stop - 20e-6, stop), 1e6)
-    report("vstress_v", lambda: stress(data, "a"))
+                                                         stop - SETTLED, stop), 1e6)
+    report("overshoot_mv", lambda: measure.overshoot(time, out_a, PERIOD, TARGET, released, stop), 1e3)
+    stress(data, "a", stop)
     report("flags_ok", lambda: flags_ok(data, stop, "a"), digits=0)
     bulk_current(data, time, stop)
 
@@ -159,7 +170,7 @@ def startup():
 
     regulation(time, out_a, released, stop)
     report("overshoot_mv", lambda: measure.overshoot(time, out_a, PERIOD, TARGET, released, stop), 1e3)
-    report("vstress_v", lambda: stress(data, "a"))
+    stress(data, "a", stop)
     bulk_current(data, time, stop)
 
 
@@ -175,7 +186,7 @@ def swap():
     report("idle_mv", lambda: idle(time, out_a, 20e-6), 1e3)
     report("flags_before_ok", lambda: flags_ok(data, swapped, "a"), digits=0)
     report("flags_ok", lambda: flags_ok(data, stop, "b"), digits=0)
-    report("vstress_v", lambda: stress(data, "b"))
+    stress(data, "b", stop)
 
 
 def loadstep():
@@ -194,22 +205,30 @@ def loadstep():
 def powerdown():
     data = table("powerdown.txt")
     time, stop = data["time"], data["time"][-1]
-    tap = data["v(xdut.xcha.tap)"]
+    out_a, pd, tap = data["v(out_a)"], data["v(pd)"], data["v(xdut.xcha.tap)"]
 
-    # Rise after the release, because v(pd) also climbs from 0 V as a uic run starts
+    # pd rises from regulation and falls again for the restart. The rise is
+    # searched up to 1 us before the fall, so that no point on the falling
+    # edge ends the search below the logic threshold.
     released = edge(data, "v(pd)", rising=False)
-    down = edge(data, "v(pd)", rising=True, start=released)
-    if stop - 20e-6 < down:
-        raise measure.MeasureError(f"{data.path}: pd rises at {down:.6g} s, "
-                                   "inside the last 20 us that give ipd_ua")
+    held = time < released - EDGE_GUARD
+    try:
+        down = measure.rising_edge(time[held], pd[held], LOGIC_HIGH)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{data.path}: v(pd) before {released:.6g} s: {error}") from None
+    if released - SETTLED < down:
+        raise measure.MeasureError(f"{data.path}: pd is high from {down:.6g} to {released:.6g} s, "
+                                   "shorter than the 20 us that give ipd_ua")
 
     report("ipd_ua", lambda: measure.mean_over_periods(time, supply_current(data), PERIOD,
-                                                         stop - 20e-6, stop), 1e6)
-    report("vout_before_mv", lambda: measure.mean_over_periods(time, data["v(out_a)"], PERIOD,
-                                                                 down - 5e-6, down), 1e3)
-    report("tap_min_mv", lambda: np.min(tap[time >= down]), 1e3)
-    report("vstress_v", lambda: stress(data, "a"))
-    report("flags_ok", lambda: flags_ok(data, stop, "off"), digits=0)
+                                                         released - SETTLED, released), 1e6)
+    report("vout_before_mv", lambda: measure.mean_over_periods(time, out_a, PERIOD,
+                                                                 down - 5 * PERIOD, down), 1e3)
+    report("tap_min_mv", lambda: np.min(tap[(time >= down) & (time < released)]), 1e3)
+    report("flags_ok", lambda: flags_ok(data, released, "off"), digits=0)
+    report("overshoot_mv", lambda: measure.overshoot(time, out_a, PERIOD, TARGET, released, stop), 1e3)
+    report("vout_mv", lambda: measure.settled_value(time, out_a, PERIOD, stop=stop), 1e3)
+    stress(data, "a", stop)
 
 
 def drift():

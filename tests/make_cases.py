@@ -79,7 +79,7 @@ FLAG_DELAY    = 30e-6
 ACTIVE_CURRENT = {"i(vdd)": -25.0e-6, "i(vdd12)": -4.5e-6, "i(vref)": -1.2e-6}
 OFF_CURRENT    = {"i(vdd)": -0.21e-6, "i(vdd12)": -0.06e-6, "i(vref)": -0.02e-6}
 
-# Pump nodes at rest (n1, n2, c1, c2)
+# Pump nodes at rest (n1, n2, c1, c2), and the half width of a stress burst
 PUMP_NODES    = {"n1": -0.8, "n2": -1.6, "c1": 0.4, "c2": 0.5}
 STRESS_WIDTH  = 0.5e-6
 
@@ -95,11 +95,17 @@ STEADY_END    = 80e-6
 STEADY_LEVEL  = -1.6042
 STEADY_EXCESS = 25e-3
 STEADY_TAU    = 8e-6
+RELEASE_DIP   = -1.6275
+DIP_DELAY     = 2e-6
+DIP_LENGTH    = 8e-6
 IDLE_LEVEL    = 3e-3
 IDLE_EXCESS   = 34e-3
 IDLE_TAU      = 10e-6
 IDLE_SLOW_TAU = 30e-6
-STEADY_STRESS = 30e-6
+STEADY_SPIKE  = 20e-6
+
+# Bursts on c2 (time, height), the last one inside the settled 20 us
+STEADY_STRESS = ((30e-6, 1.5), (55e-6, 1.0), (70e-6, 0.5))
 
 # startup
 STARTUP_END   = 220e-6
@@ -109,9 +115,10 @@ START_RAMP    = 40e-6
 START_HOLD    = 40e-6
 START_RETURN  = 20e-6
 START_STRESS  = 150e-6
+LATE_STRESS   = 0.3
 
 # swap
-SWAP_END      = 300e-6
+SWAP_END      = 260e-6
 SWAP_A_LEVEL  = -1.6021
 SWAP_A_END    = 2e-3
 SWAP_A_TAU    = 20e-6
@@ -126,16 +133,26 @@ LOAD_STEP     = 4e-6
 LOAD_FREQ     = 80e3
 
 # powerdown
-POWERDOWN_END = 60e-6
-PD_FALL       = 1e-6
+POWERDOWN_END = 110e-6
 PD_START      = -1.592
 PD_SLOPE      = -400.0
 PD_TAU        = 400e-6
+PD_GLITCH     = -1.75
+PD_GLITCH_AT  = 1e-6
+RESTART_PEAK  = -1.631
+RESTART_RAMP  = 4e-6
+RESTART_HOLD  = 8e-6
+RESTART_BACK  = 8e-6
+RESTART_LEVEL = -1.6015
+FLAG_RETURN   = 10e-6
 TAP_LEVEL     = 0.6
 TAP_EARLY     = 0.35
 TAP_LOW       = 0.463
-TAP_END       = 0.5
+TAP_HELD      = 0.5
 TAP_FALL      = 10e-6
+TAP_RETURN    = 5e-6
+TAP_LATE      = 0.3
+TAP_LATE_AT   = 10e-6
 TAP_DIP_WIDTH = 1e-6
 PD_STRESS     = 5e-6
 
@@ -149,9 +166,9 @@ BENCH_SETS = {
     "nominal": {
         "steady":    {"release": 1e-6},
         "startup":   {"release": 1e-6},
-        "swap":      {"sel": 20e-6},
+        "swap":      {"sel": 10e-6},
         "loadstep":  {"step": 70e-6},
-        "powerdown": {"rise": 20e-6, "dip": 10e-6},
+        "powerdown": {"rise": 5e-6, "fall": 40e-6, "dip": 2.5e-6},
         "drift":     {"levels": (-1.6050, -1.6010, -1.5975)},
     },
     "shifted": {
@@ -159,7 +176,7 @@ BENCH_SETS = {
         "startup":   {"release": 4e-6},
         "swap":      {"sel": 45e-6, "level": -1.612},
         "loadstep":  {"step": 30e-6},
-        "powerdown": {"rise": 32e-6, "dip": 26e-6},
+        "powerdown": {"rise": 12e-6, "fall": 52e-6, "dip": 8e-6},
         "drift":     {"levels": (-1.5990, -1.6085, -1.6020)},
     },
 }
@@ -251,44 +268,56 @@ def bump(t, at, height, width=STRESS_WIDTH):
     return height * np.maximum(0.0, 1.0 - np.abs(t - at) / width)
 
 
-def bump_corners(at, width=STRESS_WIDTH):
-    return [at - width, at, at + width]
+def bump_corners(at, width=STRESS_WIDTH, steps=50):
+    """Rows across a bump, dense as ngspice places them around an event.
+
+    The envelope of several pairs bends where one pair overtakes another,
+    so the rows must be dense for its table to hold the true crossings.
+    """
+    return list(at + width * np.linspace(-1.0, 1.0, 2 * steps + 1))
 
 
-def pd_input(t, fall, rise=None):
+def pd_input(t, fall):
     """v(pd) climbing from 0 V as a uic run starts, then released."""
-    points = [(0.0, 0.0), (PIN_CLIMB, VDD12), (fall, VDD12), (fall + EDGE, 0.0)]
-    if rise is not None:
-        points += [(rise, 0.0), (rise + EDGE, VDD12)]
-    return pwl(t, points)
+    return pwl(t, [(0.0, 0.0), (PIN_CLIMB, VDD12), (fall, VDD12), (fall + EDGE, 0.0)])
+
+
+def pd_pulse(t, rise, fall):
+    """v(pd) low from the typed start, high from rise until fall."""
+    return pwl(t, [(0.0, 0.0), (rise, 0.0), (rise + EDGE, VDD12), (fall, VDD12), (fall + EDGE, 0.0)])
 
 
 def step_input(t, at, high):
     return pwl(t, [(0.0, 0.0), (at, 0.0), (at + EDGE, high)])
 
 
-def supplies(t, change=None):
-    """Supply currents, regulating until change and in power-down after."""
-    if change is None:
-        return {name: np.full_like(t, value) for name, value in ACTIVE_CURRENT.items()}
-    return {name: pwl(t, [(0.0, value), (change, value), (change + EDGE, OFF_CURRENT[name])])
-            for name, value in ACTIVE_CURRENT.items()}
+def supplies(t, down=None, up=None):
+    """Supply currents, in power-down from down and regulating again from up."""
+    columns = {}
+    for name, active in ACTIVE_CURRENT.items():
+        points = [(0.0, active)]
+        if down is not None:
+            points += [(down, active), (down + EDGE, OFF_CURRENT[name])]
+        if up is not None:
+            points += [(up, OFF_CURRENT[name]), (up + EDGE, active)]
+        columns[name] = pwl(t, points)
+    return columns
 
 
 WINDOW_FLAGS = ("win_a_hi", "win_a_lo", "win_b_hi", "win_b_lo")
 FLAG_MODES = {"a": (0, 0, 1, 0), "b": (1, 0, 0, 0), "off": (0, 0, 0, 0)}
 
 
-def window_flags(t, before, after=None, change=None):
-    """Window flags of one mode, or of two modes either side of change."""
+def window_flags(t, first, *changes):
+    """Window flags of one mode, then of each (time, mode) in turn."""
     columns = {}
     for index, name in enumerate(WINDOW_FLAGS):
-        first = VDD12 * FLAG_MODES[before][index]
-        if after is None:
-            columns[f"v({name})"] = np.full_like(t, first)
-        else:
-            second = VDD12 * FLAG_MODES[after][index]
-            columns[f"v({name})"] = pwl(t, [(0.0, first), (change, first), (change + EDGE, second)])
+        level = VDD12 * FLAG_MODES[first][index]
+        points = [(0.0, level)]
+        for time, mode in changes:
+            points += [(time, level), (time + EDGE, VDD12 * FLAG_MODES[mode][index])]
+            level = points[-1][1]
+        columns[f"v({name})"] = pwl(t, points)
     return columns
 
 
@@ -309,18 +338,25 @@ def bulk(t, spikes=()):
 
 
 def steady_case(release, idle_tau=IDLE_TAU, stop=STEADY_END):
-    t = bench_grid(stop, [PIN_CLIMB, release, release + EDGE, *bump_corners(STEADY_STRESS)])
+    dip = release + DIP_DELAY
+    bursts = [corner for at, _ in STEADY_STRESS for corner in bump_corners(at)]
+    t = bench_grid(stop, [PIN_CLIMB, release, release + EDGE, dip, dip + EDGE, dip + DIP_LENGTH,
+                          dip + DIP_LENGTH + EDGE, *bursts, *bump_corners(STEADY_SPIKE)])
     after = np.maximum(t - release, 0.0)
+
+    # Flat dip after the release, so its cycle average is exactly RELEASE_DIP
+    inside = (t >= dip + EDGE) & (t <= dip + DIP_LENGTH)
+    out_a = np.where(inside, RELEASE_DIP, STEADY_LEVEL + STEADY_EXCESS * np.exp(-after / STEADY_TAU))
     return {"steady.txt": {
         "time": t,
         "v(pd)": pd_input(t, release),
-        "v(out_a)": STEADY_LEVEL + STEADY_EXCESS * np.exp(-after / STEADY_TAU),
+        "v(out_a)": out_a,
         "v(out_b)": IDLE_LEVEL + IDLE_EXCESS * np.exp(-t / idle_tau),
         **supplies(t),
         **window_flags(t, "a"),
-        **pump_nodes(t, "a", c2=bump(t, STEADY_STRESS, 1.5)),
+        **pump_nodes(t, "a", c2=sum(bump(t, at, height) for at, height in STEADY_STRESS)),
         "v(xdut.xcha.xdrv.rail)": np.full_like(t, 2.4),
-        **bulk(t),
+        **bulk(t, [(STEADY_SPIKE, BULK_EARLY)]),
     }}
 
 
@@ -340,7 +376,7 @@ def startup_case(release, stop=STARTUP_END):
         "v(out_b)": np.zeros_like(t),
         **supplies(t),
         **window_flags(t, "a"),
-        **pump_nodes(t, "a", c1=bump(t, START_STRESS, 2.7)),
+        **pump_nodes(t, "a", c1=bump(t, START_STRESS, 2.7), c2=bump(t, late, LATE_STRESS)),
         **bulk(t, [(BULK_EARLY_AT, BULK_EARLY), (late, BULK_SPIKE)]),
     }}
 
@@ -355,8 +391,7 @@ def swap_case(sel, level=SWAP_B_LEVEL, a_end=SWAP_A_END, a_tau=SWAP_A_TAU, stop=
         "v(sel)": step_input(t, sel, VDD12),
         "v(out_a)": a_end + (SWAP_A_LEVEL - a_end) * np.exp(-after / a_tau),
         "v(out_b)": level * (1 - np.exp(-after / SWAP_B_TAU)),
-        **supplies(t),
-        **window_flags(t, "a", "b", change),
+        **window_flags(t, "a", (change, "b")),
         **pump_nodes(t, "b", n2=bump(t, stress, 3.8)),
     }}
 
@@ -374,24 +409,41 @@ def loadstep_case(step, stop=LOAD_END):
     }}
 
 
-def powerdown_case(rise, dip, stop=POWERDOWN_END):
+def powerdown_case(rise, fall, dip, stop=POWERDOWN_END):
     low = rise + TAP_FALL
+    late = fall + TAP_LATE_AT
     stress = rise + PD_STRESS
-    t = bench_grid(stop, [PIN_CLIMB, PD_FALL, PD_FALL + EDGE, rise, rise + EDGE, low,
-                          *bump_corners(dip, TAP_DIP_WIDTH), *bump_corners(stress)])
+    settled = stop - 10e-6
+    peak = fall + RESTART_RAMP
+    back = peak + RESTART_HOLD
+    level = back + RESTART_BACK
+    t = bench_grid(stop, [rise, rise + EDGE, low, fall, fall + EDGE, fall + 2 * EDGE,
+                          fall + TAP_RETURN, peak, back, level, rise + 1e-6, fall + FLAG_RETURN,
+                          *bump_corners(PD_GLITCH_AT), *bump_corners(dip, TAP_DIP_WIDTH),
+                          *bump_corners(late, TAP_DIP_WIDTH), *bump_corners(stress),
+                          *bump_corners(settled)])
+
+    # Regulating ramp with a glitch before the rise, decay while held, then a restart
     held = PD_START + PD_SLOPE * rise
-    tap = pwl(t, [(0.0, TAP_LEVEL), (rise, TAP_LEVEL), (low, TAP_LOW), (stop, TAP_END)])
+    decay = held * np.exp(-np.maximum(t - rise, 0.0) / PD_TAU)
+    restart = pwl(t, [(fall, held * math.exp(-(fall - rise) / PD_TAU)), (peak, RESTART_PEAK),
+                      (back, RESTART_PEAK), (level, RESTART_LEVEL)])
+    glitch = bump(t, PD_GLITCH_AT, PD_GLITCH - PD_START)
+    out_a = np.select([t < rise, t < fall], [PD_START + PD_SLOPE * t + glitch, decay], restart)
+
+    tap = pwl(t, [(0.0, TAP_LEVEL), (rise, TAP_LEVEL), (low, TAP_LOW), (fall, TAP_HELD),
+                  (fall + TAP_RETURN, TAP_LEVEL)])
+    tap = (tap - bump(t, dip, TAP_LEVEL - TAP_EARLY, TAP_DIP_WIDTH)
+           - bump(t, late, TAP_LEVEL - TAP_LATE, TAP_DIP_WIDTH))
     return {"powerdown.txt": {
         "time": t,
-        "v(pd)": pd_input(t, PD_FALL, rise),
-        "v(out_a)": np.where(t < rise, PD_START + PD_SLOPE * t,
-                             held * np.exp(-np.maximum(t - rise, 0.0) / PD_TAU)),
+        "v(pd)": pd_pulse(t, rise, fall),
+        "v(out_a)": out_a,
         "v(out_b)": np.zeros_like(t),
-        **supplies(t, rise),
-        **window_flags(t, "a", "off", rise + 1e-6),
-        **pump_nodes(t, "a", n1=bump(t, stress, 2.7)),
-        "v(xdut.xcha.tap)": tap - bump(t, dip, TAP_LEVEL - TAP_EARLY, TAP_DIP_WIDTH),
-        "v(xdut.xcha.ref06)": np.full_like(t, TAP_LEVEL),
+        **supplies(t, rise, fall + EDGE),
+        **window_flags(t, "a", (rise + 1e-6, "off"), (fall + FLAG_RETURN, "a")),
+        **pump_nodes(t, "a", n1=bump(t, stress, 2.7), c2=bump(t, settled, LATE_STRESS)),
+        "v(xdut.xcha.tap)": tap,
     }}
 
 

@@ -10,10 +10,11 @@ import pytest
 import make_cases as case
 from klovan import PERIOD
 from klovan.measure import (MeasureError, Unsettled, cycle_average,
-                            entry_time, falling_edge, farthest_from,
+                            entry_time, falling_edge, farthest_from, largest,
                             largest_pair, mean_over_periods, overshoot,
-                            read_wrdata, ring_ratio, ripple_pp, rising_edge,
-                            settled_after, settled_value, settling_time)
+                            pair_envelope, read_wrdata, ring_ratio, ripple_pp,
+                            rising_edge, settled_after, settled_value,
+                            settling_time, time_above)
 
 
 def load(name, *names):
@@ -308,6 +309,115 @@ def test_largest_pair_missing_node_raises():
         largest_pair(t, nodes, [])
 
 
+# Envelope rows: a to b is 2.8 V at rest and 3.4 V at 2 us, c to d is 1.0 V
+# at rest and 3.1 V at 6 us, so each pair is the larger one somewhere
+ENVELOPE = [(0.0, 2.8), (2e-6, 3.4), (4e-6, 2.8), (6e-6, 3.1), (10e-6, 2.8)]
+
+
+@pytest.mark.parametrize("pairs", [
+    [("v(a)", "v(b)"), ("v(c)", "v(d)")],
+    [("v(c)", "v(d)"), ("v(a)", "v(b)")],
+    [("v(b)", "v(a)"), ("v(d)", "v(c)")],
+])
+def test_pair_envelope(pairs):
+    t, nodes = stress_nodes()
+    envelope = pair_envelope(t, nodes, pairs)
+    assert envelope.shape == t.shape
+    for at, expected in ENVELOPE:
+        assert envelope[np.argmin(np.abs(t - at))] == pytest.approx(expected, abs=1e-9), at
+    assert envelope.min() == pytest.approx(2.8, abs=1e-9)
+
+
+def test_pair_envelope_rejects_bad_input():
+    t, nodes = stress_nodes()
+    with pytest.raises(MeasureError, match="no node v\\(e\\)"):
+        pair_envelope(t, nodes, [("v(a)", "v(b)"), ("v(e)", "v(d)")])
+    with pytest.raises(MeasureError, match="no terminal pairs"):
+        pair_envelope(t, nodes, [])
+
+    broken = {**nodes, "v(d)": nodes["v(d)"].copy()}
+    broken["v(d)"][30] = math.nan
+    with pytest.raises(MeasureError, match="NaN or inf"):
+        pair_envelope(t, broken, [("v(a)", "v(b)"), ("v(c)", "v(d)")])
+
+    repeated = t.copy()
+    repeated[40] = repeated[39]
+    with pytest.raises(MeasureError, match="does not increase"):
+        pair_envelope(repeated, nodes, [("v(a)", "v(b)")])
+    with pytest.raises(MeasureError, match="shape"):
+        pair_envelope(t[:-1], nodes, [("v(a)", "v(b)")])
+
+
+@pytest.mark.parametrize("name, start, stop, expected", [
+    ("v(c)", None, None, 1.6),
+    ("v(c)", None, 5e-6, 0.5),
+    ("v(c)", 5.9e-6, 6.1e-6, 1.6),
+    ("v(a)", None, None, -1.6),
+    ("v(d)", 4e-6, None, -0.5),
+    ("v(idle)", 6e-6, 8e-6, 0.002),
+    ("v(idle)", 2e-6, 4e-6, 0.03),
+])
+def test_largest(name, start, stop, expected):
+    t, v = load("stress.txt", name)
+    assert largest(t, v, start, stop) == pytest.approx(expected, abs=1e-9)
+
+
+def test_largest_rejects_bad_input():
+    t, v = load("stress.txt", "v(c)")
+    with pytest.raises(MeasureError, match="outside"):
+        largest(t, v, 5e-6, 12e-6)
+    with pytest.raises(MeasureError, match="not after"):
+        largest(t, v, 6e-6, 5e-6)
+    broken = v.copy()
+    broken[10] = math.inf
+    with pytest.raises(MeasureError, match="NaN or inf"):
+        largest(t, broken)
+    backward = t.copy()
+    backward[[20, 21]] = backward[[21, 20]]
+    with pytest.raises(MeasureError, match="does not increase"):
+        largest(backward, v)
+
+
+# c rises 5.7 to 6.0 us and falls 6.0 to 6.4 us between 0.5 V and 1.6 V, a
+# dips from -1.6 V to -1.7 V over 1.8 to 2.2 us, idle dips to -50 mV at 7 us
+@pytest.mark.parametrize("name, level, start, stop, expected", [
+    ("v(c)", 1.05, None, None, 0.35e-6),
+    ("v(c)", 1.325, None, None, 0.175e-6),
+    ("v(c)", 0.5, None, None, 0.7e-6),
+    ("v(c)", 1.6, None, None, 0.0),
+    ("v(c)", 2.0, None, None, 0.0),
+    ("v(c)", 0.0, None, None, 10e-6),
+    ("v(b)", 1.2, None, None, 0.4e-6),
+    ("v(a)", -1.65, None, None, 9.8e-6),
+    ("v(idle)", 0.0, None, None, 10e-6 - 0.5e-6 * 0.1 / 0.052),
+    ("v(c)", 1.05, 5.9e-6, 6.1e-6, 0.2e-6),
+    ("v(c)", 1.05, 6.1e-6, None, 0.1e-6),
+    ("v(c)", 1.05, None, 5.9e-6, 0.05e-6),
+    ("v(c)", 0.0, 2e-6, 3e-6, 1e-6),
+])
+def test_time_above(name, level, start, stop, expected):
+    t, v = load("stress.txt", name)
+    assert time_above(t, v, level, start, stop) == pytest.approx(expected, abs=1e-12)
+
+
+def test_time_above_rejects_bad_input():
+    t, v = load("stress.txt", "v(c)")
+    with pytest.raises(MeasureError, match="not finite"):
+        time_above(t, v, math.nan)
+    with pytest.raises(MeasureError, match="outside"):
+        time_above(t, v, 1.0, -1e-6, None)
+    with pytest.raises(MeasureError, match="not after"):
+        time_above(t, v, 1.0, 6e-6, 6e-6)
+    broken = v.copy()
+    broken[50] = math.nan
+    with pytest.raises(MeasureError, match="NaN or inf"):
+        time_above(t, broken, 1.0)
+    repeated = t.copy()
+    repeated[60] = repeated[59]
+    with pytest.raises(MeasureError, match="does not increase"):
+        time_above(repeated, v, 1.0)
+
+
 @pytest.mark.parametrize("name, target, stop, expected", [
     ("v(idle)", 0.0, None, 0.05),
     ("v(idle2)", 0.0, None, 0.05),
@@ -406,12 +516,26 @@ def test_falling_edge_after_uic_climb():
     assert falling_edge(t, pd, 0.6) == pytest.approx(expected, abs=1e-12)
 
 
-def test_rising_edge_after_release():
+def test_edges_of_a_powerdown_pulse():
     t, pd = bench("powerdown.txt", "v(pd)")
+    timing = case.BENCH_SETS["nominal"]["powerdown"]
     released = falling_edge(t, pd, 0.6)
-    assert released == pytest.approx(case.PD_FALL + case.EDGE / 2, abs=1e-12)
-    expected = case.BENCH_SETS["nominal"]["powerdown"]["rise"] + case.EDGE / 2
-    assert rising_edge(t, pd, 0.6, released) == pytest.approx(expected, abs=1e-12)
+    assert released == pytest.approx(timing["fall"] + case.EDGE / 2, abs=1e-12)
+    held = t < released
+    expected = timing["rise"] + case.EDGE / 2
+    assert rising_edge(t[held], pd[held], 0.6) == pytest.approx(expected, abs=1e-12)
+    with pytest.raises(MeasureError, match="below"):
+        rising_edge(t, pd, 0.6)
+
+
+def test_rising_edge_after_start():
+    release, rise = 1e-6, 50e-6
+    t = case.bench_grid(80e-6, [case.PIN_CLIMB, release, release + case.EDGE, rise, rise + case.EDGE])
+    pd = case.pwl(t, [(0.0, 0.0), (case.PIN_CLIMB, case.VDD12), (release, case.VDD12),
+                      (release + case.EDGE, 0.0), (rise, 0.0), (rise + case.EDGE, case.VDD12)])
+    released = falling_edge(t, pd, 0.6)
+    assert rising_edge(t, pd, 0.6, released) == pytest.approx(rise + case.EDGE / 2, abs=1e-12)
+
     # Without a start, the climb of the first rows reads as the rise
     assert rising_edge(t, pd, 0.6) < case.PIN_CLIMB
 

@@ -1,0 +1,88 @@
+.. --------------------------------------------------------------------------
+.. stress.rst: blocking voltage of the pump's transfer devices
+.. --------------------------------------------------------------------------
+
+======================
+KLOVAN device stress
+======================
+
+Each channel's pump core has three diode-connected sg13_hv_pmos transfer
+devices (w = 20 um, l = 0.5 um, ng = 4), with every n-well tied to vss. D1
+conducts from n1 to vss, D2 from n2 to n1 and D3 from the output to n2. In the
+phase where D1 and D3 conduct, D2 blocks n1 - n2 = Vd1 + Vd3 + abs(out), plus
+the ripple of the two flying capacitors (about 2 I T / C). D2's gate sits on
+n1, so the whole blocking voltage appears from gate to drain.
+
+D1 conducts with its source Vd1 above its grounded well. D3 conducts from the
+output at -1.600 V, 1.6 V below its grounded well, and the body effect raises
+its drop to about 1 V even at 10 nA. D2's voltage therefore never falls below
+1.6 V + Vd1 + Vd3 with both drops taken near zero current, and it rises with
+the current that the pump transfers.
+
+1. Floor of the blocking voltage
+================================
+
+Bench blk_diode forces a current through one copy of D1 and one copy of D3,
+with the sizes, terminal order and grounded wells of the core, and holds the
+conducting terminal of the D3 copy at -1.600 V. Each point is a DC operating
+point at 10 nA, 1 uA or 10 uA. D2's voltage at 10 nA is taken as its floor,
+and the ripple is not included.
+
+The following table gives the drops and D2's voltage at each corner. Every
+figure comes from bench blk_diode at the corner of its column, run in a clone
+of commit bba1270 with the bench added to the sign-off configuration.
+
+==============================  =======  =======  =======  =======
+Figure (V)                      tt       ss_cold  ss_hot   ff_cold
+==============================  =======  =======  =======  =======
+Vd1 at 10 nA (vd1_v)            0.250    0.370    0.173    0.299
+Vd3 at 10 nA (vd3_v)            0.987    1.156    0.940    1.002
+D2 floor (d2_floor_v)           2.837    3.127    2.713    2.901
+Vd1 at 1 uA (vd1_1ua_v)         0.374    0.468    0.327    0.397
+Vd3 at 1 uA (vd3_1ua_v)         1.150    1.287    1.146    1.130
+D2 at 1 uA (d2_at_1ua_v)        3.124    3.355    3.073    3.127
+Vd1 at 10 uA (vd1_10ua_v)       0.462    0.545    0.431    0.472
+Vd3 at 10 uA (vd3_10ua_v)       1.279    1.400    1.299    1.240
+D2 at 10 uA (d2_at_10ua_v)      3.341    3.545    3.330    3.312
+==============================  =======  =======  =======  =======
+
+The table shows that D2's voltage rises by 0.11 to 0.18 V for each decade of
+current between 10 nA and 1 uA, and by 0.18 to 0.26 V for each decade between
+1 and 10 uA, the most at ss_hot.
+
+The SG13G2 Process Specification, section 2.5 (HV-PMOS), rates VGS of the
+device at 3.3 V at most, at 27 C for L of 0.5 um or more. The rating is given
+at 27 C only, and every corner is compared with it. The kit's model warnings
+(3.0 V and 1.6 V, switched by SWSOA) are not the rating.
+
+The floor stays below the rating at every corner, by 0.17 V at ss_cold and by
+0.40 to 0.59 V at the others. At 1 uA D2 exceeds the rating at ss_cold
+(3.355 V), and at 10 uA at every corner (3.312 to 3.545 V). The ripple
+estimate 2 I T / C adds about 0.18 V at the 4 uA of the 400 kOhm bench load,
+with 30 pF flying capacitors and the 667 ns clock period.
+
+Most of the floor is forced by the specified topology, two diode-connected
+stages with grounded wells and an output at -1.6 V. It holds the 1.6 V of the
+output and D3's drop, which the body effect of a well 1.6 V above its source
+raises to about 1 V. At ss_cold the floor lies 0.17 V under the rating, and
+the ripple estimate alone takes that margin. Wider diodes lower only the part
+that rises with current. A diode twice as wide carries each current at half
+the density, which lowers D2's voltage by 0.03 to 0.05 V at 10 nA and by 0.06
+to 0.08 V between 1 and 10 uA. The excess in regulation is stated with its
+size, corner and duration in section 2.
+
+2. Settled and burst figures of the macro benches
+=================================================
+
+This section is filled from the closing CI run and holds no figures yet. The
+macro benches record the largest voltage across any device pair (vstress_v)
+over the settled window of regulation and, apart from it, in each enable,
+restart and swap, with the time that the burst stays above the settled value.
+
+The following table will give those figures for each bench and corner, with
+the commit of the run.
+
+=====  ======  ==================  =================  =======================================
+Bench  Corner  Settled vstress_v   Burst vstress_v    Burst duration above the settled value
+=====  ======  ==================  =================  =======================================
+=====  ======  ==================  =================  =======================================
