@@ -12,7 +12,7 @@ Vref   vref_s 0 1.2
 Rref   vref_s vref 100
 
 * logic inputs through 1 kOhm with 5 ns edges
-Vclk   clk_s 0 pulse(0 {vdd12} 100n 5n 5n 328n 667n)
+Vclk   clk_s 0 pulse(0 {vdd12} {clock_delay} 5n 5n 328n 667n)
 Rclk   clk_s clk 1k
 * pd starts at pd_start and changes level at pd_edge1 and again at pd_edge2
 Vpd    pd_s  0 pwl(0 {pd_start} {pd_edge1} {pd_start} {pd_edge1+5n} {vdd12-pd_start} {pd_edge2} {vdd12-pd_start} {pd_edge2+5n} {pd_start})

@@ -2,7 +2,7 @@
 * startup.sp: channel A start-up from power-down, outputs at 0 V
 * ----------------------------------------------------------------------------
 
-.param pd_start={vdd12} pd_edge1=1u pd_edge2=1 sel_rise=1
+.param pd_start={vdd12} pd_edge1=1u pd_edge2=1 sel_rise=1 clock_delay=100n
 .include benches/fixture.sp
 .ic v(out_a)=0 v(out_b)=0
 

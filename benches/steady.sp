@@ -2,7 +2,7 @@
 * steady.sp: channel A regulating from -1.600 V, rated load
 * ----------------------------------------------------------------------------
 
-.param pd_start={vdd12} pd_edge1=1u pd_edge2=1 sel_rise=1
+.param pd_start={vdd12} pd_edge1=1u pd_edge2=1 sel_rise=1 clock_delay=100n
 .include benches/fixture.sp
 .ic v(out_a)=-1.6 v(out_b)=0.037 v(xdut.xcha.xdrv.rail)=2.2 v(xdut.xcha.xea.cz)=0.92
 

@@ -11,10 +11,10 @@ KLOVAN design review
 
 The plan was reviewed before design by readers who had no part in it. The
 table gives each failing case, its severity, the fix in the design, and the
-test or run that covers it. Bench names refer to signoff/klovan.toml. Macro
-figures come from the CI run of commit 692dd4d and block figures from runs of
-each block bench at tt, ss_cold, ss_hot and ff_cold on commit 99b924d, all on
-the schematic.
+test or run that covers it. Bench names refer to signoff/klovan.toml. Every
+macro figure in this document comes from the CI run of commit {{COMMIT}}, on
+the schematic. Block figures come from runs of each block bench at tt,
+ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -32,20 +32,21 @@ the schematic.
      - blocks
      - A fifth level shifter carries on = !pd to the bias, both windows and
        the string switches. en_a and en_b switch only amplifier and driver.
-     - Flags in all three modes: steady reads (0, 0, 1, 0), swap reads
-       (0, 0, 1, 0) before and (1, 0, 0, 0) after the swap, powerdown reads
-       (0, 0, 0, 0). Row window_flags at every corner, powerdown_current at
-       tt (0.313 uA).
+     - Flags in all three modes, each held by a row at every corner:
+       steady_flags (0, 0, 1, 0), swap_flags_before (0, 0, 1, 0) and
+       window_flags (1, 0, 0, 0) after the swap, powerdown_flags
+       (0, 0, 0, 0). powerdown_current at tt ({{powerdown.ipd_ua@tt}} uA).
    * - DR-2
      - Runs with only the output set by .ic start with the loop open, and a
        run stopped before it settles reports the start-up transient as the
        offset.
      - blocks
-     - steady, loadstep, swap, powerdown and drift start channel A near its
-       final state (output, rail, flying capacitors, compensation node) and
-       release pd at 1 us; startup starts at 0 V on purpose. The measurement
-       gives no value when the cycle average moved more than 1 mV in the last
-       20 us.
+     - steady, loadstep and drift start channel A with its output, rail and
+       compensation node set and release pd at 1 us. mc, swap and powerdown
+       start regulating, with 232 nodes held at each corner's settled values
+       while the operating point is solved (benches/start.toml). startup
+       starts at 0 V on purpose. The measurement gives no value when the
+       cycle average moved more than 1 mV in the last 20 us.
      - tests/test_measure.py and tests/test_post.py feed unsettled waveforms
        and expect no value. Rows vout_active, vout_mc and vout_mc_sigma;
        steady prints t_settled_us.
@@ -60,7 +61,7 @@ the schematic.
      - blk_drive: 60.4 to 62.1 uA of series current at ss_cold with ctrl at
        the top of the amplifier's span (1.96 V), against the 100 uA asked, so
        the item stays in signoff/pending (series_current). Start-up at
-       ss_cold reaches 2 % in 64.3 us (row startup).
+       ss_cold reaches 2 % in {{startup.t_settle_us@ss_cold}} us (row startup).
    * - DR-4
      - At enable the amplifier slews from off and winds up its compensation
        node.
@@ -90,28 +91,29 @@ the schematic.
      - risk
      - Stage 1 is to be drawn in its own well with a substrate-tie ring when
        the core is drawn. Nothing is drawn yet.
-     - steady and startup print the stage-1 junction current (ibulk1_na,
-       ibulk1_peak_na): 0.013 nA mean and 0.046 nA peak at tt, 7.2 nA mean and 18.5 nA peak at ss_hot (steady). The drawn core stands in signoff/pending.
+     - steady and startup print the stage-1 junction current, its mean over
+       the settled window (ibulk1_na) and its peak over the whole run
+       (ibulk1_peak_na). In steady the mean is {{steady.ibulk1_na@tt}} nA at
+       tt and {{steady.ibulk1_na@ss_hot}} nA at ss_hot. The peaks are given
+       under DR-24. The drawn core stands in signoff/pending.
    * - DR-8
      - D2 sees about 3.4 V at ss_cold in regulation, above the 3.3 V rating.
      - risk
      - The benches record the largest voltage across a device pair of the
        pump and clamp (vstress_v).
-     - steady gives 3.85, 4.03 and 3.77 V (tt, ss_cold, ss_hot), and startup 3.82, 3.99 and 3.74 V. The
-       excess over 3.3 V is recorded for the datasheet.
+     - vstress_v over the settled window and the burst apart (DR-22).
    * - DR-9
      - The CI budget was counted without the strings, dividers and valid
        bench lengths.
      - blocks CI
      - The CPU cost is measured on the macro and written in the README.
-     - README, section 4: 183 CPU minutes and 26.2 minutes, CI run of
-       commit f7ba5aa.
+     - README, section 4 ({{CI_COST}}).
 
 2. Findings of the review of the first macro
 ============================================
 
-The first macro was read and simulated at a design review by a reviewer who
-had no part in it. The table below gives its findings with the repairs made.
+The first macro was read and simulated by a reviewer who had no part in
+it. The table below gives its findings with the repairs made.
 
 .. list-table::
    :header-rows: 1
@@ -130,11 +132,12 @@ had no part in it. The table below gives its findings with the repairs made.
        narrow transconductor (2 um by 2 um with 40 kOhm), so ctrl regulates
        within 0.1 V of d1. The ctrl clamp, whose leakage loaded ctrl at hot,
        was removed.
-     - blk_ea_dc at the regulating ctrl, rail held at 2.0 V: 69.4, 65.4,
-       65.6 and 70.6 dB, input offset under 0.04 mV (tt, ss_cold, ss_hot,
-       ff_cold), and 66.4 to 70.4 dB at the crossings. ctrl 0.80 to 0.95 V
-       against d1 0.91 to 0.98 V. Runs of commit de0876f (KLOVAN block
-       benches at crossed corners). Rows vout_active and vout_mc.
+     - Row ea_gain (60 dB or more) on blk_ea_dc at the regulating ctrl,
+       rail held at 2.0 V: {{blk_ea_dc.gain_db@tt}}, {{blk_ea_dc.gain_db@ss_cold}},
+       {{blk_ea_dc.gain_db@ss_hot}} and {{blk_ea_dc.gain_db@ff_cold}} dB (tt,
+       ss_cold, ss_hot, ff_cold), and 66.4 to 70.4 dB at the crossings (runs
+       of commit de0876f, KLOVAN block benches at crossed corners). Rows
+       vout_active and vout_mc.
    * - DR-11
      - Unlimited start-up drive: the rail reached vdd33, n1 and n2 rose over
        1 V above the grounded wells, and D2 saw 4.2 to 4.8 V.
@@ -156,8 +159,8 @@ had no part in it. The table below gives its findings with the repairs made.
      - blocks
      - The idle output starts at its open level (+37 mV), and idle_mv carries
        the settling test.
-     - Row idle; planted fault clamp_own_gate aimed at it (see signoff/pending
-       for its state).
+     - Row idle. The planted fault clamp_own_gate was caught by it
+       ({{FAULT_IDLE}}).
    * - DR-14
      - The slow closed-loop pole near the R_z C_c zero left a 21 to 27 us
        tail, so runs did not settle within 100 us at the slow corners.
@@ -165,22 +168,24 @@ had no part in it. The table below gives its findings with the repairs made.
      - R_z 3.6 MOhm and C_c 3.5 pF with a 16 to 19 uS input pair put the
        zero near a quarter of the crossover. A 0.3 pF capacitor across the
        lower divider cancels the pole of the 2 MOhm tap.
-     - steady prints t_settled_us (39.1, 62.6 and 51.8 us at tt, ss_cold and ss_hot, from release). Rows vout_active, vout_mc
-       and stability.
+     - steady prints t_settled_us ({{steady.t_settled_us@tt}},
+       {{steady.t_settled_us@ss_cold}}, {{steady.t_settled_us@ss_hot}} and
+       {{steady.t_settled_us@ff_cold}} us at tt, ss_cold, ss_hot and ff_cold,
+       from release). Rows vout_active, vout_mc and stability.
    * - DR-15
      - D2 in regulation exceeds the 3.3 V rating, and the start-up added up
        to 4.8 V.
      - reliability
      - The rail clamp keeps the start-up near the regulated stress.
-     - vstress_v in steady and startup at every corner (DR-8).
+     - vstress_v and the burst in steady, startup, swap and powerdown at
+       every corner (DR-22).
    * - DR-16
      - The whole CI took 569 CPU minutes at a 1 ns step.
      - blocks CI
      - Benches start near their final state and are as long as their figures
        need. Edge-rate capacitors make the Newton divergence at logic
        edges rare, and the step limit is 10 ns.
-     - README, section 4: 183 CPU minutes and 26.2 minutes, CI run of
-       commit f7ba5aa.
+     - README, section 4 ({{CI_COST}}).
 
 3. Findings of the review of the revised plan
 =============================================
@@ -225,14 +230,16 @@ coverage are given in the following table.
    * - DR-20
      - A 240 us swap bench gave no value for the old output.
      - blocks
-     - swap lasts 300 us with sel at 20 us and prints t_idle_us.
-     - Own row swap_idle_time, at most 250 us, which the self-test waits.
+     - swap runs until the old output has settled and prints t_idle_us. It
+       now starts regulating, with sel at 10 us, and lasts 260 us.
+     - Own row swap_idle_time, at most 250 us, which the self-test waits:
+       {{swap.t_idle_us@tt}}, {{swap.t_idle_us@ss_cold}},
+       {{swap.t_idle_us@ss_hot}} and {{swap.t_idle_us@ff_cold}} us.
    * - DR-21
      - The CI estimate left out runs.
      - blocks CI
      - Every run is counted.
-     - README, section 4: 183 CPU minutes and 26.2 minutes, CI run of
-       commit f7ba5aa.
+     - README, section 4 ({{CI_COST}}).
 
 4. Cases of the second reader
 =============================
@@ -255,7 +262,7 @@ below.
        0 V.
      - blocks
      - Both dividers stay on vref, and only the strings are switched.
-     - powerdown prints tap_min_mv (567 mV at tt).
+     - powerdown prints tap_min_mv ({{powerdown.tap_min_mv@tt}} mV at tt).
    * - R2-2
      - The rows set on extracted transistors are judged on the schematic.
      - blocks
@@ -265,5 +272,157 @@ below.
      - No bench measured the window trip points.
      - margin
      - Bench window sweeps the output from -1.2 V to -2.0 V and back.
-     - Rows window_trip_hi and window_trip_lo: -1456.5 to -1455.5 mV and
-       -1746.3 to -1745.5 mV over the four corners.
+     - Rows window_trip_hi and window_trip_lo, with on and the output fed
+       through 1 kOhm: {{RANGE window.trip_hi_mv}} mV and
+       {{RANGE window.trip_lo_mv}} mV over the four corners.
+
+5. Findings of the review of the repaired macro
+===============================================
+
+The macro of release 0.2 part 1 was read and run at tt, ss_cold and ff_cold
+by a reviewer who had no part in it, and its sign-off files and documents by
+a second reader. Their findings and the repairs are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-22
+     - D2 exceeded the 3.3 V rating in settled regulation, and each enable,
+       restart and swap added a burst above it, while the figure spanned the
+       whole run.
+     - reliability
+     - vstress_v is taken over the settled window (the last 20 us), and the
+       burst apart (vstress_burst_v, with vstress_burst_us above the settled
+       value). The floor of D2's voltage at 10 nA is analysed in KLOVAN
+       device stress, section 1. The rail clamp's knee stays (DR-32).
+     - Settled vstress_v in steady {{steady.vstress_v@tt}},
+       {{steady.vstress_v@ss_cold}}, {{steady.vstress_v@ss_hot}} and
+       {{steady.vstress_v@ff_cold}} V. Every bench and corner is in KLOVAN
+       device stress, section 2. blk_diode gives D2's floor (2.84 V at tt,
+       3.13 V at ss_cold).
+   * - DR-23
+     - The release from power-down overshot 28 to 35 mV, and a restart after
+       20 us of power-down 14 to 23 mV, with no row on either.
+     - margin
+     - The compensation node is preset to the replica for 2.0 to 4.2 us at
+       every rise of en, and the window flag only extends the hold (KLOVAN
+       design failures met, section 24).
+     - Rows release_overshoot (steady, {{steady.overshoot_mv@tt}},
+       {{steady.overshoot_mv@ss_cold}}, {{steady.overshoot_mv@ss_hot}} and
+       {{steady.overshoot_mv@ff_cold}} mV) and restart_overshoot (powerdown,
+       35 us, {{powerdown.overshoot_mv@tt}}, {{powerdown.overshoot_mv@ss_cold}},
+       {{powerdown.overshoot_mv@ss_hot}} and {{powerdown.overshoot_mv@ff_cold}}
+       mV), 50 mV at every corner.
+   * - DR-24
+     - n1 rose 0.79 to 0.91 V above the grounded n-wells at every start, and
+       the junction peak covered only the last 20 us of steady.
+     - risk
+     - ibulk1_peak_na covers the whole run. Stage 1 gets its own ringed well
+       when the core is drawn (DR-7).
+     - Peak stage-1 junction current in startup {{startup.ibulk1_peak_na@tt}},
+       {{startup.ibulk1_peak_na@ss_cold}}, {{startup.ibulk1_peak_na@ss_hot}}
+       and {{startup.ibulk1_peak_na@ff_cold}} nA, and in steady
+       {{steady.ibulk1_peak_na@tt}}, {{steady.ibulk1_peak_na@ss_cold}},
+       {{steady.ibulk1_peak_na@ss_hot}} and {{steady.ibulk1_peak_na@ff_cold}}
+       nA (tt, ss_cold, ss_hot, ff_cold). steady starts with its flying
+       capacitors discharged, so its peak comes from that start.
+   * - DR-25
+     - With the clock stopped while a channel is enabled, the rail clamp
+       shunts the mirror current (77 to 129 uA) and the compensation node
+       winds up.
+     - margin, outside the specification
+     - A missing-clock detector, once the specification asks for it.
+     - Listed in signoff/pending (missing_clock).
+   * - DR-26
+     - One ss_cold mismatch sample stopped, and the pending row waived all 40
+       samples.
+     - sign-off
+     - Command bench mc reruns a stopped sample in a fresh ngspice process
+       with the clock started 157 ns later, at most three times, and prints
+       reruns and the drawn delvto of one input device in every attempt.
+       The convergence item keeps 'tool:' only for ngspice's retry.
+     - Rows vout_mc and vout_mc_sigma on all 40 samples:
+       {{RANGE mc.vout_mv@ss_cold}} mV at ss_cold and
+       {{RANGE mc.vout_mv@ss_hot}} mV at ss_hot, {{MC_RERUNS}}.
+   * - DR-27
+     - Every regulating bench began with a release from power-down, the swap
+       came before channel A had settled, and the mismatch runs took half of
+       the CI.
+     - blocks CI
+     - mc, swap and powerdown start regulating from the corner's settled
+       values. mc simulates channel A with the shared blocks and B's output
+       as its load for 60 us, and the swap has sel at 10 us.
+     - swap's flags before sel and the swap plot in the README. Cost in the
+       README, section 4.
+   * - DR-28
+     - Several claimed figures had no row, so a regression would pass.
+     - sign-off
+     - Own rows steady_flags, swap_flags_before, powerdown_flags,
+       lvlup_unpowered and ea_gain.
+     - Those rows at every corner (blk_lvlup.out_unpowered_v
+       {{RANGE blk_lvlup.out_unpowered_v}} V).
+   * - DR-29
+     - With no resistive load the output took about 300 us to recover from
+       an overshoot, because only the divider discharges it.
+     - margin, outside the specification
+     - The datasheet gives the load range as 1 nF or more with 400 kOhm to
+       open, with the recovery at no load.
+     - KLOVAN records outside CI, sections 3 and 5 (overshoot up to 46.9 mV,
+       within 2 % after at most 81.3 us, settled after at most 333 us).
+
+6. Findings of the review of the revised plan for DR-22 to DR-29
+================================================================
+
+The plan revised for DR-22 to DR-29 was read by one more reviewer. Its
+findings and their coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-30
+     - A 40 us mismatch run could not settle for samples far from the typed
+       -1.600 V.
+     - blocks
+     - mc lasts 60 us and holds each corner's own settled values, chosen by
+       SIGNOFF_CORNER.
+     - vout_mc and vout_mc_sigma with a value on every sample.
+   * - DR-31
+     - A second tran in the same deck cannot rescue a stopped run, because
+       any ngspice error in its log voids it.
+     - blocks
+     - mc reruns in a fresh ngspice process with the same header and seed.
+     - mc prints the same drawn delvto in every attempt of a sample and
+       fails if they differ or if every attempt stops.
+   * - DR-32
+     - A rail clamp knee lowered by a fixed amount would conduct in
+       regulation at the fast and hot corners.
+     - blocks
+     - The knee stays, and the burst is recorded (DR-22).
+     - Rows startup_swap and swap_idle_time at every corner.
+   * - DR-33
+     - The CI count with the later releases exceeded 200 CPU minutes.
+     - blocks CI
+     - mc on one channel for 60 us, the swap at 260 us, faults aimed at short
+       rows.
+     - README, section 4 ({{CI_COST}}).
+   * - DR-34
+     - A restart after 20 to 35 us of power-down began from a discharged
+       compensation node with no hold.
+     - margin
+     - The preset of DR-23.
+     - Row restart_overshoot after 35 us at every corner. Restarts after 20
+       and 60 us at ss_cold and ff_cold overshot by 3.7 to 25.4 mV (KLOVAN
+       records outside CI, section 4).

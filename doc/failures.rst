@@ -419,3 +419,19 @@ restart after 35 us of power-down at ss_cold overshot by 6.5 mV with the
 preset and 6.4 mV on a copy with the preset switch held off, so at that
 length the loop recovers without it. The restarts after 20 and 60 us are in
 KLOVAN records outside CI.
+
+25. Swap runs stopped by a divergence at a clock edge
+=====================================================
+
+In the CI run of commit 222c9fb the swap bench, which then ran once per
+corner, stopped with 'timestep too small' at ss_hot (22.1 us, 12 us after
+sel, with channel B's output at -0.31 V) and at ff_cold (132.8 us), in both
+cases inside a clock edge of channel B's drivers. The same bench had run to
+its end at tt and ss_cold, and the plain swap deck of release 0.2 part 1
+had finished at every corner in each CI run since commit e3ea0f8. Every
+other row of that run was met, the 40 mismatch samples included, none of
+them rerun. The stop is the divergence of section 21 and depends on where
+the time points fall, so swap and powerdown now rerun a stopped run in a
+fresh ngspice process with the clock started 157 ns later, at most three
+times, as mc does, and print reruns. The first divergence stays the
+circuit's, and the convergence item stays in signoff/pending.

@@ -53,7 +53,10 @@ with ngspice on one thread. The second keeps build/ untouched.
 
 The figures below come from the second command on the working tree of commit
 bba1270, uncommitted. The design files were the same before and after the
-runs. The twelve runs that give the figures took 7271 CPU s, 6306 of them in
+runs. The four open_start and open_restart runs started with uic from their
+typed nodes, as the command benches did at that time, and the other eight
+from the operating point solved with the typed nodes held, as they do now
+(KLOVAN design failures met, section 23). The twelve runs that give the figures took 7271 CPU s, 6306 of them in
 the 400 us runs (707 to 862 s each) and 966 in the rated-load restarts (223 to
 255 s each). half_start at ff_cold stopped at 50.8 us and finished with the
 clock started at 257 ns instead of 100 ns. Every other run finished at the

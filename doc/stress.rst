@@ -74,15 +74,39 @@ size, corner and duration in section 2.
 2. Settled and burst figures of the macro benches
 =================================================
 
-This section is filled from the closing CI run and holds no figures yet. The
-macro benches record the largest voltage across any device pair (vstress_v)
-over the settled window of regulation and, apart from it, in each enable,
-restart and swap, with the time that the burst stays above the settled value.
+The macro benches record the largest voltage across any device pair of the
+pump and clamp (vstress_v) over the settled window of regulation, the last
+20 us of each run, and apart from it the largest of the whole run
+(vstress_burst_v), with the time that it stays above the settled value
+(vstress_burst_us). The burst comes from the enable, the start, the restart
+or the swap that the bench makes, while the rail clamp holds the rail above
+its regulated level. The pair was read in four runs of the same benches on
+the working tree before the CI run (steady at tt and ss_cold, swap at
+ss_cold, powerdown at ff_cold), and in each the largest pair, settled and in
+the burst, was D2's (n2 to n1).
 
-The following table will give those figures for each bench and corner, with
-the commit of the run.
+The following table gives the figures for each bench and corner, from the
+CI run of commit {{COMMIT}}.
 
-=====  ======  ==================  =================  =======================================
-Bench  Corner  Settled vstress_v   Burst vstress_v    Burst duration above the settled value
-=====  ======  ==================  =================  =======================================
-=====  ======  ==================  =================  =======================================
+==========  ========  ================  ===============  ==============
+Bench       Corner    Settled (V)       Burst (V)        Burst (us)
+==========  ========  ================  ===============  ==============
+steady      tt        {{steady.vstress_v@tt}}  {{steady.vstress_burst_v@tt}}  {{steady.vstress_burst_us@tt}}
+steady      ss_cold   {{steady.vstress_v@ss_cold}}  {{steady.vstress_burst_v@ss_cold}}  {{steady.vstress_burst_us@ss_cold}}
+steady      ss_hot    {{steady.vstress_v@ss_hot}}  {{steady.vstress_burst_v@ss_hot}}  {{steady.vstress_burst_us@ss_hot}}
+steady      ff_cold   {{steady.vstress_v@ff_cold}}  {{steady.vstress_burst_v@ff_cold}}  {{steady.vstress_burst_us@ff_cold}}
+startup     tt        {{startup.vstress_v@tt}}  {{startup.vstress_burst_v@tt}}  {{startup.vstress_burst_us@tt}}
+startup     ss_cold   {{startup.vstress_v@ss_cold}}  {{startup.vstress_burst_v@ss_cold}}  {{startup.vstress_burst_us@ss_cold}}
+startup     ss_hot    {{startup.vstress_v@ss_hot}}  {{startup.vstress_burst_v@ss_hot}}  {{startup.vstress_burst_us@ss_hot}}
+startup     ff_cold   {{startup.vstress_v@ff_cold}}  {{startup.vstress_burst_v@ff_cold}}  {{startup.vstress_burst_us@ff_cold}}
+swap        tt        {{swap.vstress_v@tt}}  {{swap.vstress_burst_v@tt}}  {{swap.vstress_burst_us@tt}}
+swap        ss_cold   {{swap.vstress_v@ss_cold}}  {{swap.vstress_burst_v@ss_cold}}  {{swap.vstress_burst_us@ss_cold}}
+swap        ss_hot    {{swap.vstress_v@ss_hot}}  {{swap.vstress_burst_v@ss_hot}}  {{swap.vstress_burst_us@ss_hot}}
+swap        ff_cold   {{swap.vstress_v@ff_cold}}  {{swap.vstress_burst_v@ff_cold}}  {{swap.vstress_burst_us@ff_cold}}
+powerdown   tt        {{powerdown.vstress_v@tt}}  {{powerdown.vstress_burst_v@tt}}  {{powerdown.vstress_burst_us@tt}}
+powerdown   ss_cold   {{powerdown.vstress_v@ss_cold}}  {{powerdown.vstress_burst_v@ss_cold}}  {{powerdown.vstress_burst_us@ss_cold}}
+powerdown   ss_hot    {{powerdown.vstress_v@ss_hot}}  {{powerdown.vstress_burst_v@ss_hot}}  {{powerdown.vstress_burst_us@ss_hot}}
+powerdown   ff_cold   {{powerdown.vstress_v@ff_cold}}  {{powerdown.vstress_burst_v@ff_cold}}  {{powerdown.vstress_burst_us@ff_cold}}
+==========  ========  ================  ===============  ==============
+
+{{STRESS_TEXT}}

@@ -177,6 +177,25 @@ def ngspice(text, name, uic=False):
     return result, False
 
 
+def attempts(name, write):
+    """Run the deck that write(delay) gives, again with a later clock while ngspice stops it.
+
+    A rerun starts a fresh ngspice process on the same header, hence the same
+    mismatch draw, because ngspice 45 retries a diverged point from its
+    non-finite iterate and cannot recover within the run. Returns the number
+    of reruns and the log of each attempt.
+    """
+    logs = []
+    for rerun in range(RERUNS + 1):
+        delay = CLOCK_DELAY + rerun * RERUN_DELAY
+        log, stopped = ngspice(write(delay), f"{name}{rerun}")
+        logs.append(log)
+        if not stopped:
+            return rerun, logs
+        print(f"{name}: attempt {rerun + 1} stopped, clock at {delay:.9g} s", file=sys.stderr)
+    raise BenchError(f"{name}: all {RERUNS + 1} attempts stopped")
+
+
 def ended(table, stop):
     """The table of a finished run, which must reach the stop time."""
     data = post.table(table)
@@ -195,7 +214,8 @@ def settle():
     stop = CLOCK_DELAY + SETTLE_PERIODS * PERIOD - SAMPLE_LEAD
     names = nodes("ab")
     typed = {"out_a": -1.6, "out_b": 0.037, "xdut.xcha.xdrv.rail": 2.2, "xdut.xcha.xea.cz": 0.92}
-    params = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1"}
+    params = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1",
+              "clock_delay": f"{CLOCK_DELAY:.9g}"}
     measures = [f"meas tran start_{index} find v({name}) at={stop:.9g}"
                 for index, name in enumerate(names)]
     text = deck("settle: start values of the command benches", "fixture.sp", params, typed,
@@ -221,29 +241,23 @@ def settle():
 
 
 def mc():
-    """Channel A enabled at its typed state, rerun with a later clock if stopped."""
+    """Channel A enabled at its typed state, over mismatch."""
     env = environment()
     stop = 60e-6
     typed = start_values(env["SIGNOFF_CORNER"], "a")
     typed["out_b"] = 0.0
-    drawn, attempts = [], RERUNS + 1
-    for rerun in range(attempts):
-        params = {"clock_delay": f"{CLOCK_DELAY + rerun * RERUN_DELAY:.9g}"}
-        drawn_line = ["let drawn = @n.xdut.xcha.xea.xp1.nsg13_hv_pmos[delvto]*1e6",
-                      'echo "drawn_delvto_uv = $&drawn"']
-        text = deck("mc: channel A over mismatch", "half.sp", params, typed,
-                    ["v(out_a)"], stop, f"mc{rerun}.txt", before=drawn_line)
-        log, stopped = ngspice(text, f"mc{rerun}")
-        drawn += DRAWN.findall(log)[:1]
-        if not stopped:
-            break
-        print(f"mc: attempt {rerun + 1} stopped, clock {params['clock_delay']} s", file=sys.stderr)
-    else:
-        raise BenchError(f"mc: all {attempts} attempts stopped")
+    drawn_line = ["let drawn = @n.xdut.xcha.xea.xp1.nsg13_hv_pmos[delvto]*1e6",
+                  'echo "drawn_delvto_uv = $&drawn"']
 
-    if len(drawn) != rerun + 1 or len(set(drawn)) != 1:
+    def write(delay):
+        return deck("mc: channel A over mismatch", "half.sp", {"clock_delay": f"{delay:.9g}"},
+                    typed, ["v(out_a)"], stop, "mc.txt", before=drawn_line)
+
+    rerun, logs = attempts("mc", write)
+    drawn = [found for log in logs for found in DRAWN.findall(log)[:1]]
+    if len(drawn) != len(logs) or len(set(drawn)) != 1:
         raise BenchError(f"mc: drawn delvto of xp1 {drawn} is not one value in every attempt")
-    data = ended(f"mc{rerun}.txt", stop)
+    data = ended("mc.txt", stop)
     post.report("vout_mv", lambda: measure.settled_value(data["time"], data["v(out_a)"], PERIOD), 1e3)
     print(f"reruns = {rerun}")
     for value in drawn:
@@ -251,13 +265,16 @@ def mc():
 
 
 def typed_run(title, name, params, saves, stop, before=()):
-    """One run of the macro fixture from the corner's typed values, which must not stop."""
+    """The macro fixture from the corner's typed values, rerun while ngspice stops it."""
     typed = start_values(environment()["SIGNOFF_CORNER"], "ab")
-    text = deck(title, "fixture.sp", params, typed, saves, stop, f"{name}.txt", before=before)
-    _, stopped = ngspice(text, name)
-    if stopped:
-        raise BenchError(f"{name}: ngspice stopped the run")
+
+    def write(delay):
+        return deck(title, "fixture.sp", {**params, "clock_delay": f"{delay:.9g}"}, typed,
+                    saves, stop, f"{name}.txt", before=before)
+
+    rerun, _ = attempts(name, write)
     ended(f"{name}.txt", stop)
+    return rerun
 
 
 def swap(stop=260e-6, before=()):
@@ -266,8 +283,10 @@ def swap(stop=260e-6, before=()):
     saves = ["v(sel)", "v(out_a)", "v(out_b)", "v(win_a_hi)", "v(win_a_lo)", "v(win_b_hi)",
              "v(win_b_lo)", "v(xdut.xchb.xcore.n1)", "v(xdut.xchb.xcore.n2)", "v(xdut.xchb.c1)",
              "v(xdut.xchb.c2)"]
-    typed_run("swap: channel swap from A regulating to B", "swap", params, saves, stop, before)
+    rerun = typed_run("swap: channel swap from A regulating to B", "swap", params, saves, stop,
+                      before)
     post.swap()
+    print(f"reruns = {rerun}")
 
 
 def powerdown(held=35e-6, stop=110e-6, before=()):
@@ -278,9 +297,10 @@ def powerdown(held=35e-6, stop=110e-6, before=()):
     saves = ["v(pd)", "v(out_a)", "v(out_b)", "i(vdd)", "i(vdd12)", "i(vref)", "v(win_a_hi)",
              "v(win_a_lo)", "v(win_b_hi)", "v(win_b_lo)", "v(xdut.xcha.xcore.n1)",
              "v(xdut.xcha.xcore.n2)", "v(xdut.xcha.c1)", "v(xdut.xcha.c2)", "v(xdut.xcha.tap)"]
-    typed_run("powerdown: power-down current and restart", "powerdown", params, saves, stop,
-              before)
+    rerun = typed_run("powerdown: power-down current and restart", "powerdown", params, saves,
+                      stop, before)
     post.powerdown()
+    print(f"reruns = {rerun}")
 
 
 def table(paths):

@@ -4,8 +4,6 @@
 
 import functools
 import math
-import os
-import re
 import sys
 
 import numpy as np
@@ -35,7 +33,6 @@ SPAN     = 50e-6
 
 SAVES = ["v(pd)", "v(out_a)", "v(out_b)"]
 
-STOP_TIME = re.compile(r"timestep too small; time = ([-+.e\d]+)", re.I)
 
 
 # ----------------------------------------------------------------------------
@@ -44,32 +41,15 @@ STOP_TIME = re.compile(r"timestep too small; time = ([-+.e\d]+)", re.I)
 
 def run(name, title, params, typed, stop, before):
     """One record, rerun with a later clock while ngspice stops it."""
-    vdd12 = os.environ.get("SIGNOFF_VDD12")
-    if not vdd12:
-        raise bench.BenchError("SIGNOFF_VDD12 not set")
 
-    # A stopped run is rerun with the clock started later, because ngspice 45
-    # retries a diverged point from its non-finite iterate and cannot recover.
-    for rerun in range(bench.RERUNS + 1):
-        delay = bench.CLOCK_DELAY + rerun * bench.RERUN_DELAY
+    def write(delay):
+        return bench.deck(f"{name}: {title}", "fixture.sp",
+                          {**params, "clock_delay": f"{delay:.9g}"}, typed, SAVES, stop,
+                          f"{name}.txt", before=before)
 
-        # Same pulse as Vclk in benches/fixture.sp, only started later
-        clock = [f"alter @vclk[pulse] = [ 0 {vdd12} {delay:.9g} 5n 5n 328n 667n ]"]
-        text = bench.deck(f"{name}: {title}", "fixture.sp", params, typed, SAVES, stop,
-                          f"{name}{rerun}.txt", before=[*before, *(clock if rerun else [])])
-        log, stopped = bench.ngspice(text, f"{name}{rerun}")
-        if not stopped:
-            break
-        at = STOP_TIME.search(log)
-        where = f" at {float(at[1]) * 1e6:.3f} us" if at else ""
-        print(f"records: {name}: attempt {rerun + 1} stopped{where}, clock {delay:.9g} s",
-              file=sys.stderr)
-    else:
-        raise bench.BenchError(f"all {bench.RERUNS + 1} attempts stopped")
-
-    data = bench.ended(f"{name}{rerun}.txt", stop)
+    rerun, _ = bench.attempts(name, write)
+    data = bench.ended(f"{name}.txt", stop)
     print(f"reruns = {rerun}")
-    print(f"clock_delay_ns = {delay * 1e9:.0f}")
     return data
 
 

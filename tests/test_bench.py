@@ -444,8 +444,14 @@ def clock_delays(project):
 
 
 def fixture_clock_delay():
-    text = (ROOT / "benches" / "fixture.sp").read_text().lower()
-    delay = re.search(r"^vclk\s.*pulse\((.*)\)", text, re.M)[1].split()[2]
+    """The clock delay of the plain macro decks, which must all agree."""
+    fixture = (ROOT / "benches" / "fixture.sp").read_text().lower()
+    assert re.search(r"^vclk\s.*pulse\((.*)\)", fixture, re.M)[1].split()[2] == "{clock_delay}"
+    delays = set()
+    for name in ("steady", "startup", "loadstep", "drift"):
+        text = (ROOT / "benches" / f"{name}.sp").read_text().lower()
+        delays.add(re.search(r"^\.param .*\bclock_delay=(\S+)", text, re.M)[1])
+    (delay,) = delays
     assert delay.endswith("n")
     return float(delay[:-1]) * 1e-9
 
@@ -565,15 +571,38 @@ def test_command_bench_figures(signoff, monkeypatch, capsys, typed_start, name):
 
     decks = fake_ngspice(monkeypatch, case.bench_tables(name, **case.BENCH_SETS["nominal"][name]))
     getattr(bench, name)()
-    assert capsys.readouterr().out == expected
-    assert list(decks) == [name, f"{name} uic"]
-    assert decks[f"{name} uic"] is False
-    (tran,) = [line for line in joined(decks[name]) if line.startswith("tran ")]
+    assert capsys.readouterr().out == expected + "reruns = 0\n"
+    attempt = f"{name}0"
+    assert list(decks) == [attempt, f"{attempt} uic"]
+    assert decks[f"{attempt} uic"] is False
+    (tran,) = [line for line in joined(decks[attempt]) if line.startswith("tran ")]
     assert "uic" not in tran.split()
 
-    (initial,) = [line for line in joined(decks[name]) if line.startswith(".ic ")]
+    (initial,) = [line for line in joined(decks[attempt]) if line.startswith(".ic ")]
     read = {node: float(value) for node, value in re.findall(r"v\((\S+?)\)=(\S+)", initial)}
     assert read == pytest.approx(typed("ab"), rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["swap", "powerdown"])
+def test_command_bench_rerun_after_a_stop(signoff, monkeypatch, capsys, typed_start, name):
+    tables = case.bench_tables(name, **case.BENCH_SETS["nominal"][name])
+    decks = []
+
+    def ngspice(text, attempt, uic=False):
+        decks.append((attempt, text))
+        if len(decks) == 1:
+            return "doAnalyses: TRAN:  Timestep too small; time = 2e-05", True
+        case.write_tables(os.environ["SIGNOFF_DIR"], tables)
+        return "", False
+    monkeypatch.setattr(bench, "ngspice", ngspice)
+
+    getattr(bench, name)()
+    output = capsys.readouterr()
+    assert output.out.endswith("reruns = 1\n")
+    assert "attempt 1 stopped" in output.err
+    assert [attempt for attempt, _ in decks] == [f"{name}0", f"{name}1"]
+    delays = [float(re.search(r"\bclock_delay=(\S+)", text)[1]) for _, text in decks]
+    assert delays == pytest.approx([bench.CLOCK_DELAY, bench.CLOCK_DELAY + 157e-9], rel=1e-9)
 
 
 @pytest.mark.parametrize("name", ["swap", "powerdown"])

@@ -14,12 +14,17 @@ lies within 150 mV of -1.600 V, so a tester can check the regulated and the
 clamped state in one pass.
 
 Release 0.2 is being built on the schematic. The loop, start-up and clamp
-were repaired at the typical and slow corners, and every nominal run
-converges at every corner, ff_cold included. The last whole sign-off ended
-SIGNOFF OPEN, with one of the 40 mismatch samples stopped by ngspice and the
-parts of later releases open (section 2), so the macro is not signed off.
-Every figure below comes from the schematic (transistors with junction areas
-and estimated wire loads), not from a drawn layout.
+were repaired, every nominal run converges at every corner, and every
+mismatch sample gives a value. The last whole sign-off ended {{VERDICT}}
+(section 2), so the macro is not signed off. signoff/pending lists what is
+open: the parts of later releases (drawn_core, extracted_rows, layout_fault,
+model, model_fault, bist, bist_flow, logic_fault, datasheet, and the rows
+model_startup, bist_bench, bist_reset, flow_setup, flow_hold and flow_route
+that they carry), series_current (a design-review figure missed after three
+recorded attempts), ci_budget, missing_clock (a detector outside the
+specification) and convergence (ngspice's retry, with the check that stands
+in). Every figure below comes from the schematic (transistors with junction
+areas and estimated wire loads), not from a drawn layout.
 
 ## 1. Block diagram
 
@@ -49,7 +54,7 @@ join them.
 | klovan_clkgen | Non-overlapping phases from clk (RC dead time), enables with break-before-make, on = !pd, 100 fF edge-rate capacitor on each logic node |
 | klovan_lvlup | Cross-coupled 1.2 to 3.3 V level shifter, 150 fF on each latch node, weak always-on pull-up on outb so that the output is 0 while vdd12 is absent |
 | klovan_bias | Beta-multiplier bias, four 1 uA sinks, off in power-down |
-| klovan_ea | PMOS-input amplifier with a self-cascode load, R-C compensation, start hold on the window flag and anti-windup clamp |
+| klovan_ea | PMOS-input amplifier with a self-cascode load, R-C compensation, start hold on the window flag, a preset of 2 to 4 us at every rise of en, and anti-windup clamp |
 | klovan_drv | Transconductor, 1:6 PMOS mirror as series device, start replica, rail capacitor and clamp, clock drivers |
 | klovan_core | Dickson stages, output clamp, 14-unit divider on vref with a 0.3 pF lead capacitor, 38-unit switched string |
 | klovan_window | Two comparators on the tap, outputs shifted down to 1.2 V, held at 0 when off, hi also on the 3.3 V side as the start hold |
@@ -75,80 +80,114 @@ The macro's pins are given in the following table.
 ## 2. Results
 
 The figures below come from the whole sign-off that .ci/run made on a clean
-clone of commit f7ba5aa on 2026-12-23, with an empty HOME, at tt, ss_cold,
+clone of commit {{COMMIT}} on 2026-12-24, with an empty HOME, at tt, ss_cold,
 ss_hot and ff_cold. Every figure comes from the schematic. That run ended
-SIGNOFF OPEN. Every row was met at every corner it names, ff_cold included,
-except vout_mc and vout_mc_sigma, where ss_cold sample 16 stopped with
-'timestep too small' at 70.8 us and gave no value. Both planted faults were
-caught. The stop comes from the way ngspice 45 retries a rejected time point
-(KLOVAN design failures met, section 21), and the two rows stand in
-signoff/pending with a reason that says so. The macro is not signed off.
+{{VERDICT}}. {{MET_SENTENCE}} Both planted faults were caught (section 5).
 
-The following table gives each row at every corner, with the
-specification's limit.
+The following table gives each row at every corner, with its limit. The
+mismatch rows hold 20 fixed-seed samples at each of ss_cold and ss_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit |
 |-----|-------|----|---------|--------|---------|------|
-| vout_active (steady) | -1640 to -1560 | -1600.8 | -1600.7 | -1600.9 | -1600.8 | mV |
-| vout_mc, every sample that finished (19 at ss_cold, 20 at ss_hot) | -1640 to -1560 | | -1614.3 to -1591.2 | -1614.2 to -1591.4 | | mV |
-| vout_mc_sigma, samples that finished | at most 10 | | 6.0 | 6.2 | | mV |
-| ripple | at most 10 (stretch 5) | 1.48 | 1.52 | 1.52 | 1.48 | mV |
-| idle | at most 20 | 2.54 | 1.82 | 4.29 | 1.54 | mV |
-| startup | at most 200 | 53.7 | 64.7 | 63.1 | 50.3 | us |
-| startup_swap | at most 200 | 87.1 | 106.7 | 96.8 | 89.6 | us |
-| supply_current | at most 100 | 42.1 | | | | uA |
-| powerdown_current | at most 1 | 0.313 | | | | uA |
-| function_tt and function (swap) | -1640 to -1560 | -1600.8 | -1600.9 | -1600.8 | -1600.8 | mV |
-| window_flags | 1 | 1 | 1 | 1 | 1 | |
-| stability (ring ratio) | at most 0.25 | 0 | 0 | 0 | 0 | |
-| drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | 0.085 | | | | mV |
-| window_trip_hi | -1475 to -1425 | -1456.5 | -1456.5 | -1456.4 | -1455.5 | mV |
-| window_trip_lo | -1775 to -1725 | -1745.5 | -1746.3 | -1745.8 | -1746.2 | mV |
-| bias_start | at most 10 | 0.25 | 0.25 | 0.70 | 0.13 | us |
-| startup_overshoot | at most 50 | 21.9 | 4.7 | 18.3 | 25.8 | mV |
-| swap_overshoot | at most 50 | 23.3 | 4.9 | 19.8 | 26.1 | mV |
-| swap_idle | at most 20 | 0.70 | 0.30 | 0.30 | 0.80 | mV |
-| swap_idle_time | at most 250 | 148.9 | 168.7 | 177.7 | 132.3 | us |
+| vout_active (steady) | -1640 to -1560 | {{steady.vout_mv@tt}} | {{steady.vout_mv@ss_cold}} | {{steady.vout_mv@ss_hot}} | {{steady.vout_mv@ff_cold}} | mV |
+| vout_mc, every sample (mc) | -1640 to -1560 | | {{RANGE mc.vout_mv@ss_cold}} | {{RANGE mc.vout_mv@ss_hot}} | | mV |
+| vout_mc_sigma | at most 10 | | {{SIGMA mc.vout_mv@ss_cold}} | {{SIGMA mc.vout_mv@ss_hot}} | | mV |
+| ripple | at most 10 (stretch 5) | {{steady.ripple_mv@tt}} | {{steady.ripple_mv@ss_cold}} | {{steady.ripple_mv@ss_hot}} | {{steady.ripple_mv@ff_cold}} | mV |
+| idle | at most 20 | {{steady.idle_mv@tt}} | {{steady.idle_mv@ss_cold}} | {{steady.idle_mv@ss_hot}} | {{steady.idle_mv@ff_cold}} | mV |
+| startup | at most 200 | {{startup.t_settle_us@tt}} | {{startup.t_settle_us@ss_cold}} | {{startup.t_settle_us@ss_hot}} | {{startup.t_settle_us@ff_cold}} | us |
+| startup_swap | at most 200 | {{swap.t_settle_us@tt}} | {{swap.t_settle_us@ss_cold}} | {{swap.t_settle_us@ss_hot}} | {{swap.t_settle_us@ff_cold}} | us |
+| supply_current | at most 100 | {{steady.idd_ua@tt}} | | | | uA |
+| powerdown_current | at most 1 | {{powerdown.ipd_ua@tt}} | | | | uA |
+| function_tt and function (swap) | -1640 to -1560 | {{swap.vout_mv@tt}} | {{swap.vout_mv@ss_cold}} | {{swap.vout_mv@ss_hot}} | {{swap.vout_mv@ff_cold}} | mV |
+| window_flags | 1 | {{swap.flags_ok@tt}} | {{swap.flags_ok@ss_cold}} | {{swap.flags_ok@ss_hot}} | {{swap.flags_ok@ff_cold}} | |
+| stability (ring ratio) | at most 0.25 | {{loadstep.ring_ratio@tt}} | {{loadstep.ring_ratio@ss_cold}} | {{loadstep.ring_ratio@ss_hot}} | {{loadstep.ring_ratio@ff_cold}} | |
+| drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | {{drift.drift_mv@tt}} | | | | mV |
+| window_trip_hi | -1475 to -1425 | {{window.trip_hi_mv@tt}} | {{window.trip_hi_mv@ss_cold}} | {{window.trip_hi_mv@ss_hot}} | {{window.trip_hi_mv@ff_cold}} | mV |
+| window_trip_lo | -1775 to -1725 | {{window.trip_lo_mv@tt}} | {{window.trip_lo_mv@ss_cold}} | {{window.trip_lo_mv@ss_hot}} | {{window.trip_lo_mv@ff_cold}} | mV |
+| bias_start | at most 10 | {{blk_bias.t_start_us@tt}} | {{blk_bias.t_start_us@ss_cold}} | {{blk_bias.t_start_us@ss_hot}} | {{blk_bias.t_start_us@ff_cold}} | us |
+| startup_overshoot | at most 50 | {{startup.overshoot_mv@tt}} | {{startup.overshoot_mv@ss_cold}} | {{startup.overshoot_mv@ss_hot}} | {{startup.overshoot_mv@ff_cold}} | mV |
+| swap_overshoot | at most 50 | {{swap.overshoot_mv@tt}} | {{swap.overshoot_mv@ss_cold}} | {{swap.overshoot_mv@ss_hot}} | {{swap.overshoot_mv@ff_cold}} | mV |
+| release_overshoot (steady) | at most 50 | {{steady.overshoot_mv@tt}} | {{steady.overshoot_mv@ss_cold}} | {{steady.overshoot_mv@ss_hot}} | {{steady.overshoot_mv@ff_cold}} | mV |
+| restart_overshoot (powerdown, 35 us) | at most 50 | {{powerdown.overshoot_mv@tt}} | {{powerdown.overshoot_mv@ss_cold}} | {{powerdown.overshoot_mv@ss_hot}} | {{powerdown.overshoot_mv@ff_cold}} | mV |
+| swap_idle | at most 20 | {{swap.idle_mv@tt}} | {{swap.idle_mv@ss_cold}} | {{swap.idle_mv@ss_hot}} | {{swap.idle_mv@ff_cold}} | mV |
+| swap_idle_time | at most 250 | {{swap.t_idle_us@tt}} | {{swap.t_idle_us@ss_cold}} | {{swap.t_idle_us@ss_hot}} | {{swap.t_idle_us@ff_cold}} | us |
+| steady_flags, swap_flags_before, powerdown_flags | 1 | 1 | 1 | 1 | 1 | |
+| lvlup_unpowered | -0.1 to 0.1 | {{blk_lvlup.out_unpowered_v@tt}} | {{blk_lvlup.out_unpowered_v@ss_cold}} | {{blk_lvlup.out_unpowered_v@ss_hot}} | {{blk_lvlup.out_unpowered_v@ff_cold}} | V |
+| ea_gain | at least 60 | {{blk_ea_dc.gain_db@tt}} | {{blk_ea_dc.gain_db@ss_cold}} | {{blk_ea_dc.gain_db@ss_hot}} | {{blk_ea_dc.gain_db@ff_cold}} | dB |
 
-The last six rows are the project's own. bias_start keeps a bias that does
-not start from passing, the overshoot rows hold the soft start to 50 mV, and
-swap_idle_time gives the wait that the self-test needs after each swap. The
-supply current rose from 31.5 to 40.3 uA with the
-edge-rate capacitors of the clock generator and level shifters (KLOVAN design
-failures met, section 21), and to 42.1 uA with the level shifters' pull-ups
-(section 22).
+The rows from window_trip_hi down are the project's own. bias_start keeps a
+bias that does not start from passing. The overshoot rows hold the soft
+start, a swap, the release from power-down and a restart after 35 us of
+power-down to 50 mV, and swap_idle_time gives the wait that the self-test
+needs after each swap. The flag rows read the windows in all three modes,
+lvlup_unpowered holds every enable at 0 while vdd12 is absent, and ea_gain
+keeps the amplifier's gain at its operating point. The supply current rose
+from 31.5 to 40.3 uA with the edge-rate capacitors of the clock generator
+and level shifters (KLOVAN design failures met, section 21), and to 42.1 uA
+with the level shifters' pull-ups (section 22).
 
 The same run printed these figures that no row holds.
 
-| Figure | tt | ss_cold | ss_hot | Unit | Bench |
-|--------|----|---------|--------|------|-------|
-| Time at which the settling test is first met, from release | 39.1 | 61.9 | 52.5 | us | steady |
-| Load-step dip, 4 to 8 uA | 10.4 | 7.5 | 11.6 | mV | loadstep |
-| Largest device voltage (vstress_v) in regulation | 3.82 | 4.05 | 3.81 | V | steady |
-| Largest device voltage (vstress_v) in start-up | 3.79 | 3.98 | 3.80 | V | startup |
-| Stage-1 junction current into the n-wells, mean and peak | 0.013, 0.045 | 0.000, 0.001 | 7.1, 18.6 | nA | steady |
-| Lowest tap voltage after power-down | 567 | | | mV | powerdown |
+| Figure | tt | ss_cold | ss_hot | ff_cold | Unit | Bench |
+|--------|----|---------|--------|---------|------|-------|
+| Time at which the settling test is first met, from release | {{steady.t_settled_us@tt}} | {{steady.t_settled_us@ss_cold}} | {{steady.t_settled_us@ss_hot}} | {{steady.t_settled_us@ff_cold}} | us | steady |
+| Load-step dip, 4 to 8 uA | {{loadstep.dip_mv@tt}} | {{loadstep.dip_mv@ss_cold}} | {{loadstep.dip_mv@ss_hot}} | {{loadstep.dip_mv@ff_cold}} | mV | loadstep |
+| Output after the restart | {{powerdown.vout_mv@tt}} | {{powerdown.vout_mv@ss_cold}} | {{powerdown.vout_mv@ss_hot}} | {{powerdown.vout_mv@ff_cold}} | mV | powerdown |
+| Stage-1 junction current into the n-wells, mean over the settled window | {{steady.ibulk1_na@tt}} | {{steady.ibulk1_na@ss_cold}} | {{steady.ibulk1_na@ss_hot}} | {{steady.ibulk1_na@ff_cold}} | nA | steady |
+| Stage-1 junction current, peak over the whole run | {{startup.ibulk1_peak_na@tt}} | {{startup.ibulk1_peak_na@ss_cold}} | {{startup.ibulk1_peak_na@ss_hot}} | {{startup.ibulk1_peak_na@ff_cold}} | nA | startup |
+| Lowest tap voltage in power-down | {{powerdown.tap_min_mv@tt}} | {{powerdown.tap_min_mv@ss_cold}} | {{powerdown.tap_min_mv@ss_hot}} | {{powerdown.tap_min_mv@ff_cold}} | mV | powerdown |
 
-The largest device voltage exceeds the 3.3 V rating of the sg13_hv devices in
-regulation at every corner (D2, which blocks n2 from n1), and the datasheet
-will give it with its size, corner and duration. The plot below was drawn by
-klovan.plot in a run of `make swap` on a fresh clone of commit f7ba5aa. Channel A regulates, sel rises at 20 us, channel B starts, and
-channel A's output returns to 0 V through its clamp and load.
+The largest voltage across a device pair of the pump and clamp is taken over
+the settled window of regulation (the last 20 us of a run), and apart from it
+the burst of the whole run with the time that it stays above the settled
+value. The following table gives them at each corner. Every bench and its
+analysis are in KLOVAN device stress.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Unit | Bench |
+|--------|----|---------|--------|---------|------|-------|
+| Settled, in regulation | {{steady.vstress_v@tt}} | {{steady.vstress_v@ss_cold}} | {{steady.vstress_v@ss_hot}} | {{steady.vstress_v@ff_cold}} | V | steady |
+| Burst of a start from 0 V | {{startup.vstress_burst_v@tt}} | {{startup.vstress_burst_v@ss_cold}} | {{startup.vstress_burst_v@ss_hot}} | {{startup.vstress_burst_v@ff_cold}} | V | startup |
+| Time above the settled value in that start | {{startup.vstress_burst_us@tt}} | {{startup.vstress_burst_us@ss_cold}} | {{startup.vstress_burst_us@ss_hot}} | {{startup.vstress_burst_us@ff_cold}} | us | startup |
+| Burst of a restart after 35 us of power-down | {{powerdown.vstress_burst_v@tt}} | {{powerdown.vstress_burst_v@ss_cold}} | {{powerdown.vstress_burst_v@ss_hot}} | {{powerdown.vstress_burst_v@ff_cold}} | V | powerdown |
+| Burst of the new channel in a swap | {{swap.vstress_burst_v@tt}} | {{swap.vstress_burst_v@ss_cold}} | {{swap.vstress_burst_v@ss_hot}} | {{swap.vstress_burst_v@ff_cold}} | V | swap |
+
+The settled figure is D2's, which blocks n2 from n1, and it exceeds the
+3.3 V rating of the SG13G2 Process Specification, section 2.5, at
+{{STRESS_CORNERS}}. D2's floor at 10 nA is 2.84 V at tt and 3.13 V at
+ss_cold (bench blk_diode), below the rating. The two diode drops rise with
+the pump current, and the ripple of the flying capacitors adds about 0.2 V,
+which takes the rest of the margin at ss_cold. Wider diodes lower only the
+part that rises with current (KLOVAN device stress, section 1). The datasheet
+will give the excess with its size, corner and duration.
+
+The plot below was drawn by klovan.plot in a run of `make swap` on a fresh
+clone of commit {{SWAP_COMMIT}}. Channel A regulates from the first time
+point, sel rises at 10 us, channel B starts, and channel A's output returns
+to 0 V through its clamp and load. The band marks -1.600 V within 40 mV.
 
 ![Cycle-averaged outputs in the typical swap bench](doc/swap_tt.png)
 
 ## 3. Set-up
 
 Two commands do all the set-up on a fresh machine of the kind that CI runs on
-(ngspice, the IHP SG13G2 kit under PDK_ROOT and signoff on the path). The first
-runs the typical swap bench and writes a plot of both outputs to
-doc/swap_tt.png. The second passes the tests: pytest on the measurement code,
-then the whole sign-off.
+(ngspice, the IHP SG13G2 kit under PDK_ROOT and signoff on the path). Both
+first install the Python packages that the project imports (numpy, scipy,
+pytest and matplotlib, listed in requirements.txt) into the python3 that
+runs them, Debian's own Python included. The first runs the typical swap
+bench and writes a plot of both outputs to doc/swap_tt.png. The second
+passes the tests: pytest on the measurement code, then the whole sign-off.
 
 ```
 make swap
 make test
 ```
+
+On a fresh clone with an empty HOME, on 8 cores, `make swap` took
+{{SWAP_TIME}} and `make test` {{TEST_TIME}}. `make test` ends with
+SIGNOFF OPEN and exit status 0 while rows stand in signoff/pending, and
+fails on SIGNOFF FAIL. `make` alone lists the targets, and
+`make bench BENCH=mc CORNER=ss_cold SAMPLES=20` runs one bench at one corner
+(with no mismatch samples unless SAMPLES is given).
 
 CI runs .ci/run, which installs what it uses and then runs `make test`.
 
@@ -159,71 +198,57 @@ signoff/pending, with its reason.
 
 ## 4. Simulation cost
 
-The macro holds 278 MOS devices (88 of them in kit standard cells), 121 rhigh
-resistors and 45 cap_cmim capacitors, plus 91 estimated wire loads, as
-counted in the netlist of the CI run of section 2. Each bench prints
-ngspice's own analysis time and time-point count (rusage).
+The macro holds 290 MOS devices (88 of them in kit standard cells), 123 rhigh
+resistors and 47 cap_cmim capacitors, plus 97 estimated wire loads, as
+counted in design/ for the CI run of section 2. Each bench prints ngspice's
+own analysis time and time-point count (rusage).
 
-The costs below come from that CI run, on 8 cores with eight runs at a time,
-so each run's CPU time includes contention. The macro benches run at a 10 ns
-step limit with a 1 ns first step (tran 1n ... 0 10n).
+The macro benches run at a 10 ns step limit with a 1 ns first step (tran 1n
+... 0 10n). mc, swap and powerdown start regulating, with 232 nodes held at
+the corner's settled values while ngspice solves the operating point
+(benches/start.toml, written by `make start-values` from bench settle). mc
+simulates channel A with the clock generator, the level shifters and the
+bias, and B's output as its load, for 60 us. The costs below come from the
+CI run of section 2, on 8 cores with up to eight runs at a time, so each
+run's CPU time includes contention.
 
 | Figure | Value |
 |--------|-------|
-| Whole macro at ss_cold (steady) | 1.7 CPU s per simulated us (136 s of analysis time for 80 us) |
-| Whole CI (.ci/run) | 183 CPU minutes (10973 s), 26.2 minutes of wall time |
-| Longest single run | swap at ss_cold, 482 s of ngspice analysis time for 300 us |
-| `make swap` on a fresh clone of commit f7ba5aa, empty HOME | 8.6 minutes of wall time to its plot (518 CPU s), against 24.6 minutes at the 1 ns step limit |
+{{COST_ROWS}}
 
-The project's budget is 200 CPU minutes and 30 minutes on 8 cores, and the
-run was within both, but the two later runs below were not, so the budget
-is not met on every run. A second clean-clone run, of commit a3ef471, which
-changed only documents, an hour later on the same machine, ended the same way
-(SIGNOFF OPEN, the same sample stopped) with the same number of time points
-in each of its 58 ngspice runs, but took 236 CPU minutes (14180 s) and 33.5
-minutes, 18 % and 12 % over the budget. The swap at ss_cold took 633 s
-against 482 s. A third run, of commit 2da7501 (documents only again), took
-234 CPU minutes (14028 s) and 33.2 minutes, with the same verdict and the
-same time points. The work was the same, so the machine ran slower, and the
-budget holds only with a margin of 8 % on a machine as fast as in the first
-run. A longer step limit does not help at ss_cold: at 20 ns a 40 us run of a
-mismatch sample cost 71 CPU s, against 68 to 84 s at 10 ns (KLOVAN design
-failures met, section 21). The CI run of commit 4e27e59, at a 1 ns step limit,
-took 433 CPU minutes and 61.2 minutes (4.1 CPU s per us at ss_cold). The
-step limit went first to 20 ns, which stopped at ff_cold when a window flag
-switched, and then to 10 ns (KLOVAN design failures met, section 21). A 5 ns
-limit cost 20 % more CPU time in the same section's runs. The benches start
-near their final state and are only as long as their figures need: steady
-and each mismatch sample 80 us, startup 220 us, swap 300 us, loadstep
-130 us. No row, sample count or limit was dropped.
+{{BUDGET_TEXT}}
 
-The block benches at the crossed corners (`make crossings`) are not part of
-CI. Their 70 runs took 4072 CPU s (KLOVAN block benches at crossed corners,
-section 2).
+The block benches at the crossed corners (`make crossings`) and the
+light-load and restart records (`make records`) are not part of CI. The 70
+crossing runs took 4072 CPU s (KLOVAN block benches at crossed corners,
+section 2), and the 12 records 7271 CPU s (KLOVAN records outside CI,
+section 1).
 
 ## 5. Verification
 
 The measurement code in klovan/ (cycle average, settling, ripple, ring ratio,
-supply current, largest device voltage, overshoot, time to enter a band) and
-the bench scripts in klovan/post.py are tested by pytest (158 tests) on
-waveforms with known answers, which tests/make_cases.py writes into
-tests/cases/. Bench events (release, swap, load step, power-down) are found
-in the saved inputs, so no bench time is typed twice. A missing column,
-missing file, garbled line or missing event makes a script fail, and an
-unsettled waveform gives no value.
+supply current, largest device voltage and its burst, overshoot, time to
+enter a band), the bench scripts in klovan/post.py and the command benches in
+klovan/bench.py are tested by pytest ({{PYTEST_COUNT}} tests) on waveforms
+with known answers, which tests/make_cases.py writes into tests/cases/, and
+with a stand-in ngspice for the reruns of mc. Bench events (release, swap,
+load step, power-down) are found in the saved inputs, so no bench time is
+typed twice. A missing column, missing file, garbled line or missing event
+makes a script fail, and an unsettled waveform gives no value.
 
 Two circuit faults are planted by patches in tests/faults/. window_port_order
 swaps the thresholds of a window and is caught by row window_trip_hi.
-clamp_own_gate ties a clamp's gate to its own output and is caught by row
-idle. Both were caught in the CI run of section 2 (window_trip_hi -1751.5
-to -1750.3 mV against -1475 to -1425 mV, idle 36.0 to 37.8 mV against at
-most 20 mV, at every corner).
+clamp_own_gate ties a clamp's gate to its own output, which leaves the idle
+output open and loads the active output, and is caught by row idle. Both
+were caught in the CI run of section 2 ({{FAULT_FIGURES}}).
 
 Block benches in benches/blocks/ (blk_ea_dc, blk_rail, blk_drive, blk_ea,
-blk_loop, blk_swap and others) run outside CI, one at a time or at the
-crossed corners of the specification's ranges by `make crossings`. All 70
-crossing runs finished, and every figure with a limit was met except the
-series current at ss_cold, which stands in signoff/pending (KLOVAN block
-benches at crossed corners). The plan's review findings and the runs that
-cover them are in the KLOVAN design review, and the design failures met in
-KLOVAN design failures met, both in doc/.
+blk_loop, blk_swap, blk_diode and others) run one at a time, or at the
+crossed corners of the specification's ranges by `make crossings`. blk_bias,
+blk_lvlup and blk_ea_dc also run in CI for their rows. All 70 crossing runs
+finished, and every figure with a limit was met except the series current at
+ss_cold, which stands in signoff/pending (KLOVAN block benches at crossed
+corners). The plan's review findings and the runs that cover them are in the
+KLOVAN design review, the design failures met in KLOVAN design failures met,
+the device stress in KLOVAN device stress, and the light loads and restarts
+in KLOVAN records outside CI, all in doc/.
