@@ -75,12 +75,14 @@ CROSSING_RUNS    := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSING
 
 # every block bench at every crossing, four runs at a time, then a summary
 # e.g. make crossings CROSSING_CORNERS="tt ss_hot ff_cold" for the locked corners
-crossings:
-	@test -x /usr/bin/time || { echo "crossings: GNU time not found at /usr/bin/time"; exit 1; }
+# $(call timed_runs,NAME,TARGET,RUNS): make TARGET four runs at a time, then
+# print each run's CPU time, exit status and figures
+define timed_runs
+	@test -x /usr/bin/time || { echo "$(1): GNU time not found at /usr/bin/time"; exit 1; }
 	@status=0; \
-	$(MAKE) --no-print-directory -j 4 -k crossing-runs || status=1; \
+	$(MAKE) --no-print-directory -j 4 -k $(2) || status=1; \
 	total=0; \
-	for run in $(CROSSING_RUNS); do \
+	for run in $(3); do \
 		base=$${run%.time}; bench=$$(basename $$(dirname $$base)); corner=$$(basename $$base); \
 		user=$$(sed -n 's/.*User time (seconds): //p' $$run); \
 		system=$$(sed -n 's/.*System time (seconds): //p' $$run); \
@@ -89,8 +91,12 @@ crossings:
 		echo "$$bench $$corner: cpu_s=$$cpu, exit $$(sed -n 's/.*Exit status: //p' $$run)"; \
 		{ grep -h "^$$bench $$corner: " $$base.log || tail -n 3 $$base.log; } | sed 's/^/    /'; \
 	done; \
-	echo "crossings: $$total CPU seconds in all"; \
+	echo "$(1): $$total CPU seconds in all"; \
 	exit $$status
+endef
+
+crossings:
+	$(call timed_runs,crossings,crossing-runs,$(CROSSING_RUNS))
 
 crossing-runs: $(CROSSING_RUNS)
 
@@ -124,21 +130,7 @@ RECORD_RUNS     := $(foreach bench,$(LIGHT_RECORDS),$(foreach corner,$(LIGHT_COR
 # every record at its corners, four runs at a time, then a summary
 # e.g. make records RECORDS_OUT=/tmp/records to keep build/ untouched
 records:
-	@test -x /usr/bin/time || { echo "records: GNU time not found at /usr/bin/time"; exit 1; }
-	@status=0; \
-	$(MAKE) --no-print-directory -j 4 -k record-runs || status=1; \
-	total=0; \
-	for run in $(RECORD_RUNS); do \
-		base=$${run%.time}; bench=$$(basename $$(dirname $$base)); corner=$$(basename $$base); \
-		user=$$(sed -n 's/.*User time (seconds): //p' $$run); \
-		system=$$(sed -n 's/.*System time (seconds): //p' $$run); \
-		cpu=$$(echo "$$user $$system" | awk '{printf "%.1f", $$1 + $$2}'); \
-		total=$$(echo "$$total $$cpu" | awk '{printf "%.1f", $$1 + $$2}'); \
-		echo "$$bench $$corner: cpu_s=$$cpu, exit $$(sed -n 's/.*Exit status: //p' $$run)"; \
-		{ grep -h "^$$bench $$corner: " $$base.log || tail -n 3 $$base.log; } | sed 's/^/    /'; \
-	done; \
-	echo "records: $$total CPU seconds in all"; \
-	exit $$status
+	$(call timed_runs,records,record-runs,$(RECORD_RUNS))
 
 record-runs: $(RECORD_RUNS)
 

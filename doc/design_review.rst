@@ -41,9 +41,9 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
        run stopped before it settles reports the start-up transient as the
        offset.
      - blocks
-     - steady, loadstep and drift start channel A with its output, rail and
-       compensation node set and release pd at 1 us. mc, swap and powerdown
-       start regulating, with 232 nodes held at each corner's settled values
+     - steady and drift start channel A with its output, rail and
+       compensation node set and release pd at 1 us. mc, swap, loadstep and
+       powerdown start regulating, with 232 nodes held at each corner's settled values
        while the operating point is solved (benches/start.toml). startup
        starts at 0 V on purpose. The measurement gives no value when the
        cycle average moved more than 1 mV in the last 20 us.
@@ -206,8 +206,8 @@ coverage are given in the following table.
      - A 25 kHz crossover leaves 6.9 mV at 40 us after a 4 uA step.
      - blocks
      - Crossover near 50 kHz with the zero near a quarter of it.
-     - Row stability at every corner. The step is at 70 us, so the run
-       before it can settle at the slow corners.
+     - Row stability at every corner. loadstep starts regulating from the
+       settled values, with the step at 30 us and 60 us after it.
    * - DR-18
      - A hold released by the rail alone winds up; holding ctrl starves the
        rail.

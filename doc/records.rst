@@ -56,7 +56,10 @@ bba1270, uncommitted. The design files were the same before and after the
 runs. The four open_start and open_restart runs started with uic from their
 typed nodes, as the command benches did at that time, and the other eight
 from the operating point solved with the typed nodes held, as they do now
-(KLOVAN design failures met, section 23). The twelve runs that give the figures took 7271 CPU s, 6306 of them in
+(KLOVAN design failures met, section 23). The runs moved the clock of a
+rerun by alter on the clock source. The same rerun now comes from
+klovan.bench, with the clock delay as a parameter of the fixture, and no
+record was run again after that change. The twelve runs that give the figures took 7271 CPU s, 6306 of them in
 the 400 us runs (707 to 862 s each) and 966 in the rated-load restarts (223 to
 255 s each). half_start at ff_cold stopped at 50.8 us and finished with the
 clock started at 257 ns instead of 100 ns. Every other run finished at the

@@ -115,11 +115,12 @@ def continued(keyword, items, width=8):
 
 
 def deck(title, fixture, params, typed, saves, stop, table, extra=(), before=(), kept=(),
-         uic=False):
+         uic=False, elements=()):
     """Text of one deck on the signoff header and netlist.
 
     saves are written to the table, kept only saved for the lines in extra.
-    before holds control lines for the run (alter on a load, for example).
+    before holds control lines for the run (alter on a load, for example),
+    elements more sources or loads beside the fixture's.
     Without uic the typed nodes are held while ngspice solves every other
     node, so the nodes inside the devices start consistent with them.
     """
@@ -132,6 +133,7 @@ def deck(title, fixture, params, typed, saves, stop, table, extra=(), before=(),
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         f".param {parameters}",
         f'.include "{ROOT / "benches" / fixture}"',
+        *elements,
         continued(".ic", initial, width=4),
         "",
         ".control",
@@ -264,13 +266,13 @@ def mc():
         print(f"drawn_delvto_uv = {float(value):.6g}")
 
 
-def typed_run(title, name, params, saves, stop, before=()):
+def typed_run(title, name, params, saves, stop, before=(), elements=()):
     """The macro fixture from the corner's typed values, rerun while ngspice stops it."""
     typed = start_values(environment()["SIGNOFF_CORNER"], "ab")
 
     def write(delay):
         return deck(title, "fixture.sp", {**params, "clock_delay": f"{delay:.9g}"}, typed,
-                    saves, stop, f"{name}.txt", before=before)
+                    saves, stop, f"{name}.txt", before=before, elements=elements)
 
     rerun, _ = attempts(name, write)
     ended(f"{name}.txt", stop)
@@ -286,6 +288,17 @@ def swap(stop=260e-6, before=()):
     rerun = typed_run("swap: channel swap from A regulating to B", "swap", params, saves, stop,
                       before)
     post.swap()
+    print(f"reruns = {rerun}")
+
+
+def loadstep(step=30e-6, stop=90e-6):
+    """A regulating from its typed state, a second 4 uA of load in one edge."""
+    params = {"pd_start": "0", "pd_edge1": "1", "pd_edge2": "2", "sel_rise": "1"}
+    source = [f"Istep 0 out_a pwl(0 0 {step:.9g} 0 {step + 5e-9:.9g} 4u)"]
+    saves = ["v(out_a)", "v(out_b)", "@istep[current]"]
+    rerun = typed_run("loadstep: load step from 4 to 8 uA", "loadstep", params, saves, stop,
+                      elements=source)
+    post.loadstep()
     print(f"reruns = {rerun}")
 
 
@@ -328,7 +341,7 @@ def table(paths):
     return text
 
 
-BENCHES = {"settle": settle, "mc": mc, "swap": swap, "powerdown": powerdown}
+BENCHES = {"settle": settle, "mc": mc, "swap": swap, "loadstep": loadstep, "powerdown": powerdown}
 
 
 def main(argv):

@@ -127,7 +127,7 @@ SWAP_B_TAU    = 15e-6
 SWAP_STRESS   = 180e-6
 
 # loadstep
-LOAD_END      = 130e-6
+LOAD_END      = 90e-6
 LOAD_LEVEL    = -1.6031
 LOAD_STEP     = 4e-6
 LOAD_FREQ     = 80e3
@@ -167,7 +167,7 @@ BENCH_SETS = {
         "steady":    {"release": 1e-6},
         "startup":   {"release": 1e-6},
         "swap":      {"sel": 10e-6},
-        "loadstep":  {"step": 70e-6},
+        "loadstep":  {"step": 30e-6},
         "powerdown": {"rise": 5e-6, "fall": 40e-6, "dip": 2.5e-6},
         "drift":     {"levels": (-1.6050, -1.6010, -1.5975)},
     },
@@ -175,7 +175,7 @@ BENCH_SETS = {
         "steady":    {"release": 7e-6, "idle_tau": IDLE_SLOW_TAU},
         "startup":   {"release": 4e-6},
         "swap":      {"sel": 45e-6, "level": -1.612},
-        "loadstep":  {"step": 30e-6},
+        "loadstep":  {"step": 22e-6},
         "powerdown": {"rise": 12e-6, "fall": 52e-6, "dip": 8e-6},
         "drift":     {"levels": (-1.5990, -1.6085, -1.6020)},
     },

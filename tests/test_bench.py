@@ -448,7 +448,7 @@ def fixture_clock_delay():
     fixture = (ROOT / "benches" / "fixture.sp").read_text().lower()
     assert re.search(r"^vclk\s.*pulse\((.*)\)", fixture, re.M)[1].split()[2] == "{clock_delay}"
     delays = set()
-    for name in ("steady", "startup", "loadstep", "drift"):
+    for name in ("steady", "startup", "drift"):
         text = (ROOT / "benches" / f"{name}.sp").read_text().lower()
         delays.add(re.search(r"^\.param .*\bclock_delay=(\S+)", text, re.M)[1])
     (delay,) = delays
@@ -563,7 +563,7 @@ def post_figures(capsys, name):
     return capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", ["swap", "powerdown"])
+@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
 def test_command_bench_figures(signoff, monkeypatch, capsys, typed_start, name):
     monkeypatch.setenv("SIGNOFF_DIR", str(case.CASES / "nominal"))
     expected = post_figures(capsys, name)
@@ -583,7 +583,7 @@ def test_command_bench_figures(signoff, monkeypatch, capsys, typed_start, name):
     assert read == pytest.approx(typed("ab"), rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["swap", "powerdown"])
+@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
 def test_command_bench_rerun_after_a_stop(signoff, monkeypatch, capsys, typed_start, name):
     tables = case.bench_tables(name, **case.BENCH_SETS["nominal"][name])
     decks = []
@@ -605,22 +605,22 @@ def test_command_bench_rerun_after_a_stop(signoff, monkeypatch, capsys, typed_st
     assert delays == pytest.approx([bench.CLOCK_DELAY, bench.CLOCK_DELAY + 157e-9], rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["swap", "powerdown"])
+@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
 def test_command_bench_stopped(signoff, monkeypatch, typed_start, name):
     fake_ngspice(monkeypatch, stopped=True)
     with pytest.raises(bench.BenchError, match="stopped"):
         getattr(bench, name)()
 
 
-@pytest.mark.parametrize("name", ["swap", "powerdown"])
+@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
 def test_command_bench_short_table(signoff, monkeypatch, typed_start, name):
-    stop = {"swap": case.SWAP_END, "powerdown": case.POWERDOWN_END}[name] - 10e-6
+    stop = {"swap": case.SWAP_END, "loadstep": case.LOAD_END, "powerdown": case.POWERDOWN_END}[name] - 10e-6
     fake_ngspice(monkeypatch, case.bench_tables(name, **case.BENCH_SETS["nominal"][name], stop=stop))
     with pytest.raises(bench.BenchError, match="ends at"):
         getattr(bench, name)()
 
 
-@pytest.mark.parametrize("name", ["swap", "powerdown"])
+@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
 def test_command_bench_without_table(signoff, monkeypatch, typed_start, name):
     fake_ngspice(monkeypatch)
     with pytest.raises(measure.MeasureError, match="cannot read"):

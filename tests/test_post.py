@@ -38,7 +38,7 @@ FIGURES = {
 SETS = ["nominal", "shifted"]
 
 # Benches that klovan/bench.py writes, and the rest with a deck of their own
-COMMAND_BENCHES = ("swap", "powerdown")
+COMMAND_BENCHES = ("swap", "loadstep", "powerdown")
 
 
 # ----------------------------------------------------------------------------
@@ -719,14 +719,15 @@ def test_nominal_cases_follow_deck_timing(deck, bench):
     values = case.BENCH_SETS["nominal"][bench]
     same = functools.partial(pytest.approx, rel=1e-9)
     edges = [spice_number(params[name]) for name in ("pd_edge1", "pd_edge2")]
-    if bench in ("steady", "startup", "loadstep", "drift"):
+    if bench in ("steady", "startup", "drift"):
         assert params["pd_start"] == "{vdd12}"
         assert edges[1] > stop
         if bench in ("steady", "startup"):
             assert edges[0] == same(values["release"])
-    if bench == "swap":
+    if bench in ("swap", "loadstep"):
         assert params["pd_start"] == "0"
         assert min(edges) > stop
+    if bench == "swap":
         assert spice_number(params["sel_rise"]) == same(values["sel"])
     else:
         assert spice_number(params["sel_rise"]) > stop

@@ -134,8 +134,15 @@ The same run printed these figures that no row holds.
 | Load-step dip, 4 to 8 uA | {{loadstep.dip_mv@tt}} | {{loadstep.dip_mv@ss_cold}} | {{loadstep.dip_mv@ss_hot}} | {{loadstep.dip_mv@ff_cold}} | mV | loadstep |
 | Output after the restart | {{powerdown.vout_mv@tt}} | {{powerdown.vout_mv@ss_cold}} | {{powerdown.vout_mv@ss_hot}} | {{powerdown.vout_mv@ff_cold}} | mV | powerdown |
 | Stage-1 junction current into the n-wells, mean over the settled window | {{steady.ibulk1_na@tt}} | {{steady.ibulk1_na@ss_cold}} | {{steady.ibulk1_na@ss_hot}} | {{steady.ibulk1_na@ff_cold}} | nA | steady |
-| Stage-1 junction current, peak over the whole run | {{startup.ibulk1_peak_na@tt}} | {{startup.ibulk1_peak_na@ss_cold}} | {{startup.ibulk1_peak_na@ss_hot}} | {{startup.ibulk1_peak_na@ff_cold}} | nA | startup |
+| Stage-1 junction current, peak over the whole run | {{UA startup.ibulk1_peak_na@tt}} | {{UA startup.ibulk1_peak_na@ss_cold}} | {{UA startup.ibulk1_peak_na@ss_hot}} | {{UA startup.ibulk1_peak_na@ff_cold}} | uA | startup |
 | Lowest tap voltage in power-down | {{powerdown.tap_min_mv@tt}} | {{powerdown.tap_min_mv@ss_cold}} | {{powerdown.tap_min_mv@ss_hot}} | {{powerdown.tap_min_mv@ff_cold}} | mV | powerdown |
+
+In a start from 0 V, n1 rises up to 0.75 to 0.97 V above the grounded
+n-wells of D1 and D2, and their junctions carry over 1 uA from about 1.5 us
+after the release until 30 to 66 us, with the peaks above (startup tables of
+the same run). In settled regulation the mean stays under 10 nA. The kit
+does not model the substrate current that this injects, so stage 1 is to be
+drawn in its own well with a substrate-tie ring.
 
 The largest voltage across a device pair of the pump and clamp is taken over
 the settled window of regulation (the last 20 us of a run), and apart from it
