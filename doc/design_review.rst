@@ -12,7 +12,7 @@ KLOVAN design review
 The plan was reviewed before design by readers who had no part in it. The
 table gives each failing case, its severity, the fix in the design, and the
 test or run that covers it. Bench names refer to signoff/klovan.toml. Every
-macro figure in this document comes from the CI run of commit {{COMMIT}}, on
+macro figure in this document comes from the CI run of commit 64d0fc9, on
 the schematic. Block figures come from runs of each block bench at tt,
 ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
 
@@ -35,7 +35,7 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
      - Flags in all three modes, each held by a row at every corner:
        steady_flags (0, 0, 1, 0), swap_flags_before (0, 0, 1, 0) and
        window_flags (1, 0, 0, 0) after the swap, powerdown_flags
-       (0, 0, 0, 0). powerdown_current at tt ({{powerdown.ipd_ua@tt}} uA).
+       (0, 0, 0, 0). powerdown_current at tt (0.315 uA).
    * - DR-2
      - Runs with only the output set by .ic start with the loop open, and a
        run stopped before it settles reports the start-up transient as the
@@ -61,7 +61,7 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
      - blk_drive: 60.4 to 62.1 uA of series current at ss_cold with ctrl at
        the top of the amplifier's span (1.96 V), against the 100 uA asked, so
        the item stays in signoff/pending (series_current). Start-up at
-       ss_cold reaches 2 % in {{startup.t_settle_us@ss_cold}} us (row startup).
+       ss_cold reaches 2 % in 64.7 us (row startup).
    * - DR-4
      - At enable the amplifier slews from off and winds up its compensation
        node.
@@ -93,9 +93,8 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
        the core is drawn. Nothing is drawn yet.
      - steady and startup print the stage-1 junction current, its mean over
        the settled window (ibulk1_na) and its peak over the whole run
-       (ibulk1_peak_na). In steady the mean is {{steady.ibulk1_na@tt}} nA at
-       tt and {{steady.ibulk1_na@ss_hot}} nA at ss_hot. The peaks are given
-       under DR-24. The drawn core stands in signoff/pending.
+       (ibulk1_peak_na). In steady the mean is 0.013 nA at tt and 7.12 nA
+       at ss_hot. The peaks are given under DR-24. The drawn core stands in signoff/pending.
    * - DR-8
      - D2 sees about 3.4 V at ss_cold in regulation, above the 3.3 V rating.
      - risk
@@ -107,7 +106,7 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
        bench lengths.
      - blocks CI
      - The CPU cost is measured on the macro and written in the README.
-     - README, section 4 ({{CI_COST}}).
+     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
 
 2. Findings of the review of the first macro
 ============================================
@@ -133,9 +132,8 @@ it. The table below gives its findings with the repairs made.
        within 0.1 V of d1. The ctrl clamp, whose leakage loaded ctrl at hot,
        was removed.
      - Row ea_gain (60 dB or more) on blk_ea_dc at the regulating ctrl,
-       rail held at 2.0 V: {{blk_ea_dc.gain_db@tt}}, {{blk_ea_dc.gain_db@ss_cold}},
-       {{blk_ea_dc.gain_db@ss_hot}} and {{blk_ea_dc.gain_db@ff_cold}} dB (tt,
-       ss_cold, ss_hot, ff_cold), and 66.4 to 70.4 dB at the crossings (runs
+       rail held at 2.0 V: 68.9, 65.4, 65.7 and 70.6 dB (tt, ss_cold,
+       ss_hot, ff_cold, CI run), and 66.4 to 70.4 dB at the crossings (runs
        of commit de0876f, KLOVAN block benches at crossed corners). Rows
        vout_active and vout_mc.
    * - DR-11
@@ -160,7 +158,7 @@ it. The table below gives its findings with the repairs made.
      - The idle output starts at its open level (+37 mV), and idle_mv carries
        the settling test.
      - Row idle. The planted fault clamp_own_gate was caught by it
-       ({{FAULT_IDLE}}).
+       (idle 36.0 to 37.8 mV against at most 20 mV at every corner, CI run of commit 64d0fc9).
    * - DR-14
      - The slow closed-loop pole near the R_z C_c zero left a 21 to 27 us
        tail, so runs did not settle within 100 us at the slow corners.
@@ -168,10 +166,8 @@ it. The table below gives its findings with the repairs made.
      - R_z 3.6 MOhm and C_c 3.5 pF with a 16 to 19 uS input pair put the
        zero near a quarter of the crossover. A 0.3 pF capacitor across the
        lower divider cancels the pole of the 2 MOhm tap.
-     - steady prints t_settled_us ({{steady.t_settled_us@tt}},
-       {{steady.t_settled_us@ss_cold}}, {{steady.t_settled_us@ss_hot}} and
-       {{steady.t_settled_us@ff_cold}} us at tt, ss_cold, ss_hot and ff_cold,
-       from release). Rows vout_active, vout_mc and stability.
+     - steady prints t_settled_us (39.1, 62.1, 52.6 and 44.4 us at tt,
+       ss_cold, ss_hot and ff_cold, from release). Rows vout_active, vout_mc and stability.
    * - DR-15
      - D2 in regulation exceeds the 3.3 V rating, and the start-up added up
        to 4.8 V.
@@ -185,7 +181,7 @@ it. The table below gives its findings with the repairs made.
      - Benches start near their final state and are as long as their figures
        need. Edge-rate capacitors make the Newton divergence at logic
        edges rare, and the step limit is 10 ns.
-     - README, section 4 ({{CI_COST}}).
+     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
 
 3. Findings of the review of the revised plan
 =============================================
@@ -233,13 +229,12 @@ coverage are given in the following table.
      - swap runs until the old output has settled and prints t_idle_us. It
        now starts regulating, with sel at 10 us, and lasts 260 us.
      - Own row swap_idle_time, at most 250 us, which the self-test waits:
-       {{swap.t_idle_us@tt}}, {{swap.t_idle_us@ss_cold}},
-       {{swap.t_idle_us@ss_hot}} and {{swap.t_idle_us@ff_cold}} us.
+       148.8, 168.0, 177.0 and 133.5 us.
    * - DR-21
      - The CI estimate left out runs.
      - blocks CI
      - Every run is counted.
-     - README, section 4 ({{CI_COST}}).
+     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
 
 4. Cases of the second reader
 =============================
@@ -262,7 +257,7 @@ below.
        0 V.
      - blocks
      - Both dividers stay on vref, and only the strings are switched.
-     - powerdown prints tap_min_mv ({{powerdown.tap_min_mv@tt}} mV at tt).
+     - powerdown prints tap_min_mv (567 mV at tt).
    * - R2-2
      - The rows set on extracted transistors are judged on the schematic.
      - blocks
@@ -273,8 +268,8 @@ below.
      - margin
      - Bench window sweeps the output from -1.2 V to -2.0 V and back.
      - Rows window_trip_hi and window_trip_lo, with on and the output fed
-       through 1 kOhm: {{RANGE window.trip_hi_mv}} mV and
-       {{RANGE window.trip_lo_mv}} mV over the four corners.
+       through 1 kOhm: -1456.5 to -1455.5 mV and
+       -1746.3 to -1745.5 mV over the four corners.
 
 5. Findings of the review of the repaired macro
 ===============================================
@@ -302,11 +297,10 @@ table.
        burst apart (vstress_burst_v, with vstress_burst_us above the settled
        value). The floor of D2's voltage at 10 nA is analysed in KLOVAN
        device stress, section 1. The rail clamp's knee stays (DR-32).
-     - Settled vstress_v in steady {{steady.vstress_v@tt}},
-       {{steady.vstress_v@ss_cold}}, {{steady.vstress_v@ss_hot}} and
-       {{steady.vstress_v@ff_cold}} V. Every bench and corner is in KLOVAN
-       device stress, section 2. blk_diode gives D2's floor (2.84 V at tt,
-       3.13 V at ss_cold).
+     - Settled vstress_v in steady 3.42, 3.63, 3.48 and 3.37 V (tt,
+       ss_cold, ss_hot, ff_cold). Every bench and corner is in KLOVAN device
+       stress, section 2. blk_diode gives D2's floor (2.84 V at tt, 3.13 V
+       at ss_cold).
    * - DR-23
      - The release from power-down overshot 28 to 35 mV, and a restart after
        20 us of power-down 14 to 23 mV, with no row on either.
@@ -314,25 +308,21 @@ table.
      - The compensation node is preset to the replica for 2.0 to 4.2 us at
        every rise of en, and the window flag only extends the hold (KLOVAN
        design failures met, section 24).
-     - Rows release_overshoot (steady, {{steady.overshoot_mv@tt}},
-       {{steady.overshoot_mv@ss_cold}}, {{steady.overshoot_mv@ss_hot}} and
-       {{steady.overshoot_mv@ff_cold}} mV) and restart_overshoot (powerdown,
-       35 us, {{powerdown.overshoot_mv@tt}}, {{powerdown.overshoot_mv@ss_cold}},
-       {{powerdown.overshoot_mv@ss_hot}} and {{powerdown.overshoot_mv@ff_cold}}
-       mV), 50 mV at every corner.
+     - Rows release_overshoot (steady: 28.0, 35.1, 15.2 and 35.1 mV) and
+       restart_overshoot (powerdown after 35 us: 15.6, 6.4, 12.2 and
+       22.1 mV), 50 mV at every corner (tt, ss_cold, ss_hot, ff_cold).
    * - DR-24
      - n1 rose 0.79 to 0.91 V above the grounded n-wells at every start, and
        the junction peak covered only the last 20 us of steady.
      - risk
      - ibulk1_peak_na covers the whole run. Stage 1 gets its own ringed well
        when the core is drawn (DR-7).
-     - Peak stage-1 junction current in startup {{startup.ibulk1_peak_na@tt}},
-       {{startup.ibulk1_peak_na@ss_cold}}, {{startup.ibulk1_peak_na@ss_hot}}
-       and {{startup.ibulk1_peak_na@ff_cold}} nA, and in steady
-       {{steady.ibulk1_peak_na@tt}}, {{steady.ibulk1_peak_na@ss_cold}},
-       {{steady.ibulk1_peak_na@ss_hot}} and {{steady.ibulk1_peak_na@ff_cold}}
-       nA (tt, ss_cold, ss_hot, ff_cold). steady starts with its flying
-       capacitors discharged, so its peak comes from that start.
+     - In startup n1 rises up to 0.88, 0.89, 0.75 and 0.97 V above the
+       wells, and the stage-1 junctions carry over 1 uA from about 1.5 us
+       after the release until 49, 58, 66 and 30 us, with peaks of 112, 24,
+       118 and 257 uA (tt, ss_cold, ss_hot, ff_cold, startup tables). steady
+       peaks at 32 to 131 uA, from its start with the flying capacitors
+       discharged. The drawn core stands in signoff/pending.
    * - DR-25
      - With the clock stopped while a channel is enabled, the rail clamp
        shunts the mirror current (77 to 129 uA) and the compensation node
@@ -349,8 +339,8 @@ table.
        reruns and the drawn delvto of one input device in every attempt.
        The convergence item keeps 'tool:' only for ngspice's retry.
      - Rows vout_mc and vout_mc_sigma on all 40 samples:
-       {{RANGE mc.vout_mv@ss_cold}} mV at ss_cold and
-       {{RANGE mc.vout_mv@ss_hot}} mV at ss_hot, {{MC_RERUNS}}.
+       -1616.0 to -1590.1 mV at ss_cold and
+       -1615.9 to -1590.2 mV at ss_hot, none of them rerun.
    * - DR-27
      - Every regulating bench began with a release from power-down, the swap
        came before channel A had settled, and the mismatch runs took half of
@@ -367,7 +357,7 @@ table.
      - Own rows steady_flags, swap_flags_before, powerdown_flags,
        lvlup_unpowered and ea_gain.
      - Those rows at every corner (blk_lvlup.out_unpowered_v
-       {{RANGE blk_lvlup.out_unpowered_v}} V).
+       1.3e-11 to 3.9e-08 V).
    * - DR-29
      - With no resistive load the output took about 300 us to recover from
        an overshoot, because only the divider discharges it.
@@ -417,7 +407,7 @@ findings and their coverage are given in the following table.
      - blocks CI
      - mc on one channel for 60 us, the swap at 260 us, faults aimed at short
        rows.
-     - README, section 4 ({{CI_COST}}).
+     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
    * - DR-34
      - A restart after 20 to 35 us of power-down began from a discharged
        compensation node with no hold.

@@ -365,7 +365,10 @@ rows therefore stay in signoff/pending with a reason that starts with
 'tool:'. In the CI run of commit f7ba5aa, with the level shifter changed
 (section 22), samples 12 and 20 finished and ss_cold sample 16 stopped at
 70.8 us instead. With the clock started 157 ns later it ran its 80 us to
--1612.9 mV, outside CI.
+-1612.9 mV, outside CI. The mismatch rows now read bench mc, which starts
+channel A regulating and reruns a stopped sample in a fresh ngspice process
+with the clock started later (section 25). In the CI runs of commits 222c9fb
+and af95ea6 all 40 samples finished at their first attempt.
 
 22. Level shifter latched high with vdd12 absent
 ================================================
@@ -433,5 +436,7 @@ other row of that run was met, the 40 mismatch samples included, none of
 them rerun. The stop is the divergence of section 21 and depends on where
 the time points fall, so swap and powerdown now rerun a stopped run in a
 fresh ngspice process with the clock started 157 ns later, at most three
-times, as mc does, and print reruns. The first divergence stays the
-circuit's, and the convergence item stays in signoff/pending.
+times, as mc does, and print reruns. In the CI run of commit af95ea6 the
+swap stopped again at the same two points, at ss_hot and ff_cold, and both
+finished at the first rerun. The first divergence stays the circuit's, and
+the convergence item stays in signoff/pending.

@@ -81,32 +81,36 @@ pump and clamp (vstress_v) over the settled window of regulation, the last
 (vstress_burst_us). The burst comes from the enable, the start, the restart
 or the swap that the bench makes, while the rail clamp holds the rail above
 its regulated level. The pair was read in four runs of the same benches on
-the working tree before the CI run (steady at tt and ss_cold, swap at
+the working tree of commit bba1270 (steady at tt and ss_cold, swap at
 ss_cold, powerdown at ff_cold), and in each the largest pair, settled and in
 the burst, was D2's (n2 to n1).
 
 The following table gives the figures for each bench and corner, from the
-CI run of commit {{COMMIT}}.
+CI run of commit 64d0fc9.
 
-==========  ========  ================  ===============  ==============
-Bench       Corner    Settled (V)       Burst (V)        Burst (us)
-==========  ========  ================  ===============  ==============
-steady      tt        {{steady.vstress_v@tt}}  {{steady.vstress_burst_v@tt}}  {{steady.vstress_burst_us@tt}}
-steady      ss_cold   {{steady.vstress_v@ss_cold}}  {{steady.vstress_burst_v@ss_cold}}  {{steady.vstress_burst_us@ss_cold}}
-steady      ss_hot    {{steady.vstress_v@ss_hot}}  {{steady.vstress_burst_v@ss_hot}}  {{steady.vstress_burst_us@ss_hot}}
-steady      ff_cold   {{steady.vstress_v@ff_cold}}  {{steady.vstress_burst_v@ff_cold}}  {{steady.vstress_burst_us@ff_cold}}
-startup     tt        {{startup.vstress_v@tt}}  {{startup.vstress_burst_v@tt}}  {{startup.vstress_burst_us@tt}}
-startup     ss_cold   {{startup.vstress_v@ss_cold}}  {{startup.vstress_burst_v@ss_cold}}  {{startup.vstress_burst_us@ss_cold}}
-startup     ss_hot    {{startup.vstress_v@ss_hot}}  {{startup.vstress_burst_v@ss_hot}}  {{startup.vstress_burst_us@ss_hot}}
-startup     ff_cold   {{startup.vstress_v@ff_cold}}  {{startup.vstress_burst_v@ff_cold}}  {{startup.vstress_burst_us@ff_cold}}
-swap        tt        {{swap.vstress_v@tt}}  {{swap.vstress_burst_v@tt}}  {{swap.vstress_burst_us@tt}}
-swap        ss_cold   {{swap.vstress_v@ss_cold}}  {{swap.vstress_burst_v@ss_cold}}  {{swap.vstress_burst_us@ss_cold}}
-swap        ss_hot    {{swap.vstress_v@ss_hot}}  {{swap.vstress_burst_v@ss_hot}}  {{swap.vstress_burst_us@ss_hot}}
-swap        ff_cold   {{swap.vstress_v@ff_cold}}  {{swap.vstress_burst_v@ff_cold}}  {{swap.vstress_burst_us@ff_cold}}
-powerdown   tt        {{powerdown.vstress_v@tt}}  {{powerdown.vstress_burst_v@tt}}  {{powerdown.vstress_burst_us@tt}}
-powerdown   ss_cold   {{powerdown.vstress_v@ss_cold}}  {{powerdown.vstress_burst_v@ss_cold}}  {{powerdown.vstress_burst_us@ss_cold}}
-powerdown   ss_hot    {{powerdown.vstress_v@ss_hot}}  {{powerdown.vstress_burst_v@ss_hot}}  {{powerdown.vstress_burst_us@ss_hot}}
-powerdown   ff_cold   {{powerdown.vstress_v@ff_cold}}  {{powerdown.vstress_burst_v@ff_cold}}  {{powerdown.vstress_burst_us@ff_cold}}
-==========  ========  ================  ===============  ==============
+=========  =======  ===========  =========  ==========
+Bench      Corner   Settled (V)  Burst (V)  Burst (us)
+=========  =======  ===========  =========  ==========
+steady     tt       3.42         3.82       1.7
+steady     ss_cold  3.63         4.04       1.9
+steady     ss_hot   3.48         3.79       0.9
+steady     ff_cold  3.37         3.82       2.1
+startup    tt       3.40         3.79       5.1
+startup    ss_cold  3.63         4.01       2.8
+startup    ss_hot   3.48         3.81       2.7
+startup    ff_cold  3.37         3.80       4.4
+swap       tt       3.42         3.79       5.2
+swap       ss_cold  3.64         4.02       2.7
+swap       ss_hot   3.48         3.82       3.3
+swap       ff_cold  3.40         3.81       4.1
+powerdown  tt       3.41         3.79       3.5
+powerdown  ss_cold  3.63         4.03       2.2
+powerdown  ss_hot   3.47         3.81       2.0
+powerdown  ff_cold  3.37         3.81       3.2
+=========  =======  ===========  =========  ==========
 
-{{STRESS_TEXT}}
+The settled figure lies 0.07 to 0.33 V above the 3.3 V rating at every corner,
+the most at ss_cold (3.63 V in steady, 3.64 V in the swap). Each enable,
+start, restart or swap adds a burst of 3.79 to 4.04 V, above the settled value
+for 0.9 to 5.2 us. The datasheet will state both with their corners and
+durations.

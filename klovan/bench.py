@@ -68,6 +68,7 @@ CHANNEL = [
                                   "lo2", "lo3")),
 ]
 
+
 def nodes(channels):
     """Node names of the shared blocks and the given channels, as in the decks."""
     names = [f"xdut.{name}" for name in SHARED]

@@ -14,14 +14,14 @@ lies within 150 mV of -1.600 V, so a tester can check the regulated and the
 clamped state in one pass.
 
 Release 0.2 is being built on the schematic. The loop, start-up and clamp
-were repaired, every nominal run converges at every corner, and every
-mismatch sample gives a value. The last whole sign-off ended {{VERDICT}}
+were repaired, and every bench gives its figures at every corner, every
+mismatch sample included, two swap runs after a rerun with a later clock. The last whole sign-off ended SIGNOFF OPEN
 (section 2), so the macro is not signed off. signoff/pending lists what is
 open: the parts of later releases (drawn_core, extracted_rows, layout_fault,
 model, model_fault, bist, bist_flow, logic_fault, datasheet, and the rows
 model_startup, bist_bench, bist_reset, flow_setup, flow_hold and flow_route
 that they carry), series_current (a design-review figure missed after three
-recorded attempts), ci_budget, missing_clock (a detector outside the
+recorded attempts), missing_clock (a detector outside the
 specification) and convergence (ngspice's retry, with the check that stands
 in). Every figure below comes from the schematic (transistors with junction
 areas and estimated wire loads), not from a drawn layout.
@@ -80,40 +80,44 @@ The macro's pins are given in the following table.
 ## 2. Results
 
 The figures below come from the whole sign-off that .ci/run made on a clean
-clone of commit {{COMMIT}} on 2026-12-24, with an empty HOME, at tt, ss_cold,
+clone of commit 64d0fc9 on 2026-12-24, with an empty HOME, at tt, ss_cold,
 ss_hot and ff_cold. Every figure comes from the schematic. That run ended
-{{VERDICT}}. {{MET_SENTENCE}} Both planted faults were caught (section 5).
+SIGNOFF OPEN. Every row that the benches of this release hold was met at
+every corner it names, and every one of the 40 mismatch samples gave a
+value at its first attempt. The swap at ss_hot and ff_cold finished at its
+first rerun after ngspice stopped it (KLOVAN design failures met, section
+25). Both planted faults were caught (section 5).
 
 The following table gives each row at every corner, with its limit. The
 mismatch rows hold 20 fixed-seed samples at each of ss_cold and ss_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit |
 |-----|-------|----|---------|--------|---------|------|
-| vout_active (steady) | -1640 to -1560 | {{steady.vout_mv@tt}} | {{steady.vout_mv@ss_cold}} | {{steady.vout_mv@ss_hot}} | {{steady.vout_mv@ff_cold}} | mV |
-| vout_mc, every sample (mc) | -1640 to -1560 | | {{RANGE mc.vout_mv@ss_cold}} | {{RANGE mc.vout_mv@ss_hot}} | | mV |
-| vout_mc_sigma | at most 10 | | {{SIGMA mc.vout_mv@ss_cold}} | {{SIGMA mc.vout_mv@ss_hot}} | | mV |
-| ripple | at most 10 (stretch 5) | {{steady.ripple_mv@tt}} | {{steady.ripple_mv@ss_cold}} | {{steady.ripple_mv@ss_hot}} | {{steady.ripple_mv@ff_cold}} | mV |
-| idle | at most 20 | {{steady.idle_mv@tt}} | {{steady.idle_mv@ss_cold}} | {{steady.idle_mv@ss_hot}} | {{steady.idle_mv@ff_cold}} | mV |
-| startup | at most 200 | {{startup.t_settle_us@tt}} | {{startup.t_settle_us@ss_cold}} | {{startup.t_settle_us@ss_hot}} | {{startup.t_settle_us@ff_cold}} | us |
-| startup_swap | at most 200 | {{swap.t_settle_us@tt}} | {{swap.t_settle_us@ss_cold}} | {{swap.t_settle_us@ss_hot}} | {{swap.t_settle_us@ff_cold}} | us |
-| supply_current | at most 100 | {{steady.idd_ua@tt}} | | | | uA |
-| powerdown_current | at most 1 | {{powerdown.ipd_ua@tt}} | | | | uA |
-| function_tt and function (swap) | -1640 to -1560 | {{swap.vout_mv@tt}} | {{swap.vout_mv@ss_cold}} | {{swap.vout_mv@ss_hot}} | {{swap.vout_mv@ff_cold}} | mV |
-| window_flags | 1 | {{swap.flags_ok@tt}} | {{swap.flags_ok@ss_cold}} | {{swap.flags_ok@ss_hot}} | {{swap.flags_ok@ff_cold}} | |
-| stability (ring ratio) | at most 0.25 | {{loadstep.ring_ratio@tt}} | {{loadstep.ring_ratio@ss_cold}} | {{loadstep.ring_ratio@ss_hot}} | {{loadstep.ring_ratio@ff_cold}} | |
-| drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | {{drift.drift_mv@tt}} | | | | mV |
-| window_trip_hi | -1475 to -1425 | {{window.trip_hi_mv@tt}} | {{window.trip_hi_mv@ss_cold}} | {{window.trip_hi_mv@ss_hot}} | {{window.trip_hi_mv@ff_cold}} | mV |
-| window_trip_lo | -1775 to -1725 | {{window.trip_lo_mv@tt}} | {{window.trip_lo_mv@ss_cold}} | {{window.trip_lo_mv@ss_hot}} | {{window.trip_lo_mv@ff_cold}} | mV |
-| bias_start | at most 10 | {{blk_bias.t_start_us@tt}} | {{blk_bias.t_start_us@ss_cold}} | {{blk_bias.t_start_us@ss_hot}} | {{blk_bias.t_start_us@ff_cold}} | us |
-| startup_overshoot | at most 50 | {{startup.overshoot_mv@tt}} | {{startup.overshoot_mv@ss_cold}} | {{startup.overshoot_mv@ss_hot}} | {{startup.overshoot_mv@ff_cold}} | mV |
-| swap_overshoot | at most 50 | {{swap.overshoot_mv@tt}} | {{swap.overshoot_mv@ss_cold}} | {{swap.overshoot_mv@ss_hot}} | {{swap.overshoot_mv@ff_cold}} | mV |
-| release_overshoot (steady) | at most 50 | {{steady.overshoot_mv@tt}} | {{steady.overshoot_mv@ss_cold}} | {{steady.overshoot_mv@ss_hot}} | {{steady.overshoot_mv@ff_cold}} | mV |
-| restart_overshoot (powerdown, 35 us) | at most 50 | {{powerdown.overshoot_mv@tt}} | {{powerdown.overshoot_mv@ss_cold}} | {{powerdown.overshoot_mv@ss_hot}} | {{powerdown.overshoot_mv@ff_cold}} | mV |
-| swap_idle | at most 20 | {{swap.idle_mv@tt}} | {{swap.idle_mv@ss_cold}} | {{swap.idle_mv@ss_hot}} | {{swap.idle_mv@ff_cold}} | mV |
-| swap_idle_time | at most 250 | {{swap.t_idle_us@tt}} | {{swap.t_idle_us@ss_cold}} | {{swap.t_idle_us@ss_hot}} | {{swap.t_idle_us@ff_cold}} | us |
+| vout_active (steady) | -1640 to -1560 | -1600.8 | -1600.7 | -1600.8 | -1600.8 | mV |
+| vout_mc, every sample (mc) | -1640 to -1560 | | -1616.0 to -1590.1 | -1615.9 to -1590.2 | | mV |
+| vout_mc_sigma | at most 10 | | 7.5 | 7.4 | | mV |
+| ripple | at most 10 (stretch 5) | 1.48 | 1.51 | 1.52 | 1.48 | mV |
+| idle | at most 20 | 2.54 | 1.82 | 4.29 | 1.54 | mV |
+| startup | at most 200 | 53.7 | 64.7 | 63.1 | 50.3 | us |
+| startup_swap | at most 200 | 86.9 | 106.2 | 96.2 | 90.7 | us |
+| supply_current | at most 100 | 42.1 | | | | uA |
+| powerdown_current | at most 1 | 0.315 | | | | uA |
+| function_tt and function (swap) | -1640 to -1560 | -1600.8 | -1600.9 | -1600.9 | -1600.8 | mV |
+| window_flags | 1 | 1 | 1 | 1 | 1 | |
+| stability (ring ratio) | at most 0.25 | 0 | 0 | 0 | 0 | |
+| drift (stretch, tt models at -40, 27 and 105 C) | at most 10 | 0.086 | | | | mV |
+| window_trip_hi | -1475 to -1425 | -1456.5 | -1456.5 | -1456.5 | -1455.5 | mV |
+| window_trip_lo | -1775 to -1725 | -1745.5 | -1746.3 | -1745.7 | -1746.2 | mV |
+| bias_start | at most 10 | 0.25 | 0.25 | 0.70 | 0.13 | us |
+| startup_overshoot | at most 50 | 21.9 | 4.7 | 18.3 | 25.8 | mV |
+| swap_overshoot | at most 50 | 23.3 | 4.9 | 19.8 | 26.3 | mV |
+| release_overshoot (steady) | at most 50 | 28.0 | 35.1 | 15.2 | 35.1 | mV |
+| restart_overshoot (powerdown, 35 us) | at most 50 | 15.6 | 6.4 | 12.2 | 22.1 | mV |
+| swap_idle | at most 20 | 0.54 | 0.22 | 1.38 | 0.74 | mV |
+| swap_idle_time | at most 250 | 148.8 | 168.0 | 177.0 | 133.5 | us |
 | steady_flags, swap_flags_before, powerdown_flags | 1 | 1 | 1 | 1 | 1 | |
-| lvlup_unpowered | -0.1 to 0.1 | {{blk_lvlup.out_unpowered_v@tt}} | {{blk_lvlup.out_unpowered_v@ss_cold}} | {{blk_lvlup.out_unpowered_v@ss_hot}} | {{blk_lvlup.out_unpowered_v@ff_cold}} | V |
-| ea_gain | at least 60 | {{blk_ea_dc.gain_db@tt}} | {{blk_ea_dc.gain_db@ss_cold}} | {{blk_ea_dc.gain_db@ss_hot}} | {{blk_ea_dc.gain_db@ff_cold}} | dB |
+| lvlup_unpowered | -0.1 to 0.1 | 1.3e-09 | 1.3e-11 | 3.9e-08 | 4.7e-09 | V |
+| ea_gain | at least 60 | 68.9 | 65.4 | 65.7 | 70.6 | dB |
 
 The rows from window_trip_hi down are the project's own. bias_start keeps a
 bias that does not start from passing. The overshoot rows hold the soft
@@ -130,12 +134,12 @@ The same run printed these figures that no row holds.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Unit | Bench |
 |--------|----|---------|--------|---------|------|-------|
-| Time at which the settling test is first met, from release | {{steady.t_settled_us@tt}} | {{steady.t_settled_us@ss_cold}} | {{steady.t_settled_us@ss_hot}} | {{steady.t_settled_us@ff_cold}} | us | steady |
-| Load-step dip, 4 to 8 uA | {{loadstep.dip_mv@tt}} | {{loadstep.dip_mv@ss_cold}} | {{loadstep.dip_mv@ss_hot}} | {{loadstep.dip_mv@ff_cold}} | mV | loadstep |
-| Output after the restart | {{powerdown.vout_mv@tt}} | {{powerdown.vout_mv@ss_cold}} | {{powerdown.vout_mv@ss_hot}} | {{powerdown.vout_mv@ff_cold}} | mV | powerdown |
-| Stage-1 junction current into the n-wells, mean over the settled window | {{steady.ibulk1_na@tt}} | {{steady.ibulk1_na@ss_cold}} | {{steady.ibulk1_na@ss_hot}} | {{steady.ibulk1_na@ff_cold}} | nA | steady |
-| Stage-1 junction current, peak over the whole run | {{UA startup.ibulk1_peak_na@tt}} | {{UA startup.ibulk1_peak_na@ss_cold}} | {{UA startup.ibulk1_peak_na@ss_hot}} | {{UA startup.ibulk1_peak_na@ff_cold}} | uA | startup |
-| Lowest tap voltage in power-down | {{powerdown.tap_min_mv@tt}} | {{powerdown.tap_min_mv@ss_cold}} | {{powerdown.tap_min_mv@ss_hot}} | {{powerdown.tap_min_mv@ff_cold}} | mV | powerdown |
+| Time at which the settling test is first met, from release | 39.1 | 62.1 | 52.6 | 44.4 | us | steady |
+| Load-step dip, 4 to 8 uA | 10.4 | 7.2 | 11.5 | 8.4 | mV | loadstep |
+| Output after the restart | -1600.9 | -1600.9 | -1601.0 | -1600.8 | mV | powerdown |
+| Stage-1 junction current into the n-wells, mean over the settled window | 0.013 | 0 | 7.12 | 0 | nA | steady |
+| Stage-1 junction current, peak over the whole run | 112 | 24.5 | 118 | 257 | uA | startup |
+| Lowest tap voltage in power-down | 567 | 571 | 564 | 555 | mV | powerdown |
 
 In a start from 0 V, n1 rises up to 0.75 to 0.97 V above the grounded
 n-wells of D1 and D2, and their junctions carry over 1 uA from about 1.5 us
@@ -152,15 +156,15 @@ analysis are in KLOVAN device stress.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Unit | Bench |
 |--------|----|---------|--------|---------|------|-------|
-| Settled, in regulation | {{steady.vstress_v@tt}} | {{steady.vstress_v@ss_cold}} | {{steady.vstress_v@ss_hot}} | {{steady.vstress_v@ff_cold}} | V | steady |
-| Burst of a start from 0 V | {{startup.vstress_burst_v@tt}} | {{startup.vstress_burst_v@ss_cold}} | {{startup.vstress_burst_v@ss_hot}} | {{startup.vstress_burst_v@ff_cold}} | V | startup |
-| Time above the settled value in that start | {{startup.vstress_burst_us@tt}} | {{startup.vstress_burst_us@ss_cold}} | {{startup.vstress_burst_us@ss_hot}} | {{startup.vstress_burst_us@ff_cold}} | us | startup |
-| Burst of a restart after 35 us of power-down | {{powerdown.vstress_burst_v@tt}} | {{powerdown.vstress_burst_v@ss_cold}} | {{powerdown.vstress_burst_v@ss_hot}} | {{powerdown.vstress_burst_v@ff_cold}} | V | powerdown |
-| Burst of the new channel in a swap | {{swap.vstress_burst_v@tt}} | {{swap.vstress_burst_v@ss_cold}} | {{swap.vstress_burst_v@ss_hot}} | {{swap.vstress_burst_v@ff_cold}} | V | swap |
+| Settled, in regulation | 3.42 | 3.63 | 3.48 | 3.37 | V | steady |
+| Burst of a start from 0 V | 3.79 | 4.01 | 3.81 | 3.80 | V | startup |
+| Time above the settled value in that start | 5.1 | 2.8 | 2.7 | 4.4 | us | startup |
+| Burst of a restart after 35 us of power-down | 3.79 | 4.03 | 3.81 | 3.81 | V | powerdown |
+| Burst of the new channel in a swap | 3.79 | 4.02 | 3.82 | 3.81 | V | swap |
 
 The settled figure is D2's, which blocks n2 from n1, and it exceeds the
 3.3 V rating of the SG13G2 Process Specification, section 2.5, at
-{{STRESS_CORNERS}}. D2's floor at 10 nA is 2.84 V at tt and 3.13 V at
+every corner, by 0.07 V at ff_cold to 0.33 V at ss_cold. D2's floor at 10 nA is 2.84 V at tt and 3.13 V at
 ss_cold (bench blk_diode), below the rating. The two diode drops rise with
 the pump current, and the ripple of the flying capacitors adds about 0.2 V,
 which takes the rest of the margin at ss_cold. Wider diodes lower only the
@@ -168,7 +172,7 @@ part that rises with current (KLOVAN device stress, section 1). The datasheet
 will give the excess with its size, corner and duration.
 
 The plot below was drawn by klovan.plot in a run of `make swap` on a fresh
-clone of commit {{SWAP_COMMIT}}. Channel A regulates from the first time
+clone of commit 64d0fc9. Channel A regulates from the first time
 point, sel rises at 10 us, channel B starts, and channel A's output returns
 to 0 V through its clamp and load. The band marks -1.600 V within 40 mV.
 
@@ -189,10 +193,11 @@ make swap
 make test
 ```
 
-On a fresh clone with an empty HOME, on 8 cores, `make swap` took
-{{SWAP_TIME}} and `make test` {{TEST_TIME}}. `make test` ends with
-SIGNOFF OPEN and exit status 0 while rows stand in signoff/pending, and
-fails on SIGNOFF FAIL. `make` alone lists the targets, and
+On a fresh clone with an empty HOME, on 8 cores, `make swap` took 7.5 minutes
+of wall time to its plot (453 CPU s) and `make test` 24.7 minutes as part of
+.ci/run (170 CPU minutes). `make test` ends with SIGNOFF OPEN and exit status
+0 while rows stand in signoff/pending, and fails on SIGNOFF FAIL. `make`
+alone lists the targets, and
 `make bench BENCH=mc CORNER=ss_cold SAMPLES=20` runs one bench at one corner
 (with no mismatch samples unless SAMPLES is given).
 
@@ -221,9 +226,31 @@ run's CPU time includes contention.
 
 | Figure | Value |
 |--------|-------|
-{{COST_ROWS}}
+| Whole CI (.ci/run) | 170 CPU minutes (10223 s), 24.7 minutes of wall time |
+| One mismatch sample at ss_cold (mc, 60 us, channel A with the shared blocks) | 81.0 s of ngspice analysis time (sample 1) |
+| One steady run at ss_cold (80 us, whole macro, release from power-down) | 163.2 s of ngspice analysis time, 2.0 CPU s per simulated us |
+| Longest single run | swap at ss_cold, 496 s of ngspice analysis time for 260 us |
+| Longest bench at one corner | swap at ff_cold, 232 s to the stop at 132.8 us and 453 s for its rerun |
+| Analysis time by bench | mc 3270 s (40 runs), swap 2198 s (6 runs, 2 of them stopped), startup 1593 s, loadstep 674 s, steady 640 s, powerdown 628 s, the fault clamp_own_gate 558 s (4 steady runs), drift 424 s |
+| `make swap` on a fresh clone of commit 64d0fc9, empty HOME | 7.5 minutes of wall time to its plot (453 CPU s) |
 
-{{BUDGET_TEXT}}
+The project's budget is 200 CPU minutes and 30 minutes on 8 cores, and this
+run was within both, with 15 % and 18 % to spare. The run before it, of
+commit af95ea6, whose load-step bench still released pd at 1 us and lasted
+130 us, took 204 CPU minutes (12251 s) and 29.7 minutes, 2 % over the CPU
+budget. The 90 us load step, started regulating, saved 666 s of analysis
+time (674 s against 1340 s), and the rest of the difference came from the
+machine: the same swap run at tt took 484 s in one run and 590 s in the
+other, and runs of the same work in release 0.2 part 1 took 183 to 236 CPU
+minutes. The budget is therefore met with a margin of 15 % on a machine as
+fast as in this run, and would be missed on one 18 % slower. The levers
+used are the benches that start regulating from the settled values (mc at
+81 s a sample against 163 s for a steady run, swap 260 us with sel at
+10 us, loadstep 90 us, powerdown 110 us), mc on one channel, and the faults
+aimed at the 80 us steady bench and the window bench. The reruns of the
+swap cost 276 s of analysis time. A longer step limit saves nothing at
+ss_cold (KLOVAN design failures met, section 21). No row, sample count or
+limit was dropped.
 
 The block benches at the crossed corners (`make crossings`) and the
 light-load and restart records (`make records`) are not part of CI. The 70
@@ -236,7 +263,7 @@ section 1).
 The measurement code in klovan/ (cycle average, settling, ripple, ring ratio,
 supply current, largest device voltage and its burst, overshoot, time to
 enter a band), the bench scripts in klovan/post.py and the command benches in
-klovan/bench.py are tested by pytest ({{PYTEST_COUNT}} tests) on waveforms
+klovan/bench.py are tested by pytest (277 tests) on waveforms
 with known answers, which tests/make_cases.py writes into tests/cases/, and
 with a stand-in ngspice for the reruns of mc. Bench events (release, swap,
 load step, power-down) are found in the saved inputs, so no bench time is
@@ -247,7 +274,7 @@ Two circuit faults are planted by patches in tests/faults/. window_port_order
 swaps the thresholds of a window and is caught by row window_trip_hi.
 clamp_own_gate ties a clamp's gate to its own output, which leaves the idle
 output open and loads the active output, and is caught by row idle. Both
-were caught in the CI run of section 2 ({{FAULT_FIGURES}}).
+were caught in the CI run of section 2 (window_trip_hi -1751.6 to -1750.2 mV against -1475 to -1425 mV, idle 36.0 to 37.8 mV against at most 20 mV, at every corner).
 
 Block benches in benches/blocks/ (blk_ea_dc, blk_rail, blk_drive, blk_ea,
 blk_loop, blk_swap, blk_diode and others) run one at a time, or at the
