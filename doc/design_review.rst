@@ -346,7 +346,7 @@ table.
        came before channel A had settled, and the mismatch runs took half of
        the CI.
      - blocks CI
-     - mc, swap and powerdown start regulating from the corner's settled
+     - mc, swap, loadstep and powerdown start regulating from the corner's settled
        values. mc simulates channel A with the shared blocks and B's output
        as its load for 60 us, and the swap has sel at 10 us.
      - swap's flags before sel and the swap plot in the README. Cost in the

@@ -436,7 +436,8 @@ other row of that run was met, the 40 mismatch samples included, none of
 them rerun. The stop is the divergence of section 21 and depends on where
 the time points fall, so swap and powerdown now rerun a stopped run in a
 fresh ngspice process with the clock started 157 ns later, at most three
-times, as mc does, and print reruns. In the CI run of commit af95ea6 the
+times, as mc does, and print reruns. loadstep, which starts regulating in
+the same way since commit 64d0fc9, does the same. In the CI run of commit af95ea6 the
 swap stopped again at the same two points, at ss_hot and ff_cold, and both
 finished at the first rerun. The first divergence stays the circuit's, and
 the convergence item stays in signoff/pending.

@@ -216,7 +216,7 @@ counted in design/ for the CI run of section 2. Each bench prints ngspice's
 own analysis time and time-point count (rusage).
 
 The macro benches run at a 10 ns step limit with a 1 ns first step (tran 1n
-... 0 10n). mc, swap and powerdown start regulating, with 232 nodes held at
+... 0 10n). mc, swap, loadstep and powerdown start regulating, with 232 nodes held at
 the corner's settled values while ngspice solves the operating point
 (benches/start.toml, written by `make start-values` from bench settle). mc
 simulates channel A with the clock generator, the level shifters and the
@@ -250,7 +250,9 @@ used are the benches that start regulating from the settled values (mc at
 aimed at the 80 us steady bench and the window bench. The reruns of the
 swap cost 276 s of analysis time. A longer step limit saves nothing at
 ss_cold (KLOVAN design failures met, section 21). No row, sample count or
-limit was dropped.
+limit was dropped. A second clean-clone run, of commit 5218a84, which
+changed only documents after commit 64d0fc9, ended SIGNOFF OPEN in the same
+way in 167 CPU minutes (10021 s) and 24.2 minutes.
 
 The block benches at the crossed corners (`make crossings`) and the
 light-load and restart records (`make records`) are not part of CI. The 70
