@@ -56,6 +56,22 @@ def edge(data, name, rising, floor=LOGIC_HIGH, start=None):
         raise measure.MeasureError(f"{data.path}: {name}: {error}") from None
 
 
+def pd_pulse(data):
+    """Rise and fall of a power-down pulse from regulation.
+
+    The rise is searched up to 1 us before the fall, so that no point on the
+    falling edge ends the search below the logic threshold.
+    """
+    time, pd = data["time"], data["v(pd)"]
+    released = edge(data, "v(pd)", rising=False)
+    held = time < released - EDGE_GUARD
+    try:
+        down = measure.rising_edge(time[held], pd[held], LOGIC_HIGH)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{data.path}: v(pd) before {released:.6g} s: {error}") from None
+    return down, released
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -205,17 +221,9 @@ def loadstep():
 def powerdown():
     data = table("powerdown.txt")
     time, stop = data["time"], data["time"][-1]
-    out_a, pd, tap = data["v(out_a)"], data["v(pd)"], data["v(xdut.xcha.tap)"]
+    out_a, tap = data["v(out_a)"], data["v(xdut.xcha.tap)"]
 
-    # pd rises from regulation and falls again for the restart. The rise is
-    # searched up to 1 us before the fall, so that no point on the falling
-    # edge ends the search below the logic threshold.
-    released = edge(data, "v(pd)", rising=False)
-    held = time < released - EDGE_GUARD
-    try:
-        down = measure.rising_edge(time[held], pd[held], LOGIC_HIGH)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{data.path}: v(pd) before {released:.6g} s: {error}") from None
+    down, released = pd_pulse(data)
     if released - SETTLED < down:
         raise measure.MeasureError(f"{data.path}: pd is high from {down:.6g} to {released:.6g} s, "
                                    "shorter than the 20 us that give ipd_ua")

@@ -88,13 +88,8 @@ def last_averages(time, out, window):
 def figures(name, data, restart=False):
     time, out = data["time"], data["v(out_a)"]
     released = post.edge(data, "v(pd)", rising=False)
-
-    # Power-down measured from the saved pd. The rise is sought up to 1 us
-    # before the release, because the last point before the release lies on
-    # the falling edge and can read below the logic level at vdd12 = 1.14 V.
     if restart:
-        before = time < released - 1e-6
-        down = measure.rising_edge(time[before], data["v(pd)"][before], post.LOGIC_HIGH)
+        down, released = post.pd_pulse(data)
         post.report("held_us", lambda: released - down, 1e6)
     post.report("release_us", lambda: released, 1e6)
 

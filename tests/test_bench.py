@@ -16,6 +16,7 @@ import numpy as np
 import pytest
 
 import make_cases as case
+from test_post import joined
 from klovan import PERIOD, bench, measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,17 +27,6 @@ ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORN
 FIGURE = re.compile(r"([a-z_]\w*) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 ERROR_LIKE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|aborted|"
                         r"interrupted|no such|unable to open|undefined parameter", re.I | re.M)
-
-
-def joined(text):
-    """Deck lines with the + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def typed(channels, scale=1.0):
