@@ -252,7 +252,10 @@ swap cost 276 s of analysis time. A longer step limit saves nothing at
 ss_cold (KLOVAN design failures met, section 21). No row, sample count or
 limit was dropped. A second clean-clone run, of commit 5218a84, which
 changed only documents after commit 64d0fc9, ended SIGNOFF OPEN in the same
-way in 167 CPU minutes (10021 s) and 24.2 minutes.
+way in 167 CPU minutes (10021 s) and 24.2 minutes, and a third, of commit
+a9100fc, which moved the power-down pulse search of powerdown and the
+records into one function, in 189 CPU minutes (11351 s) and 27.3 minutes on
+the same work, so the margin shrank to 5 % on that slower pass.
 
 The block benches at the crossed corners (`make crossings`) and the
 light-load and restart records (`make records`) are not part of CI. The 70
