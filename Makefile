@@ -4,12 +4,21 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/klovan.toml
+CONFIGS := signoff/klovan_core.toml $(CONFIG)
 CORNER  ?= tt
 SAMPLES ?= 0
 
-.PHONY: help deps swap test pytest signoff bench cases start-values crossings crossing-runs clean
+# the Python that holds the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+GDS     := build/gds/klovan_core.gds
+REDUCED := build/extracted/klovan_core.reduced.spice
+
+.PHONY: help deps layout netlist layout-picture swap test pytest signoff bench cases start-values crossings crossing-runs clean
 
 help:
+	@echo "make layout                  draw the pump core, build/gds/klovan_core.gds"
+	@echo "make layout-picture          the core's layout as doc/layout_core.png"
+	@echo "make netlist                 the extracted core that the macro benches simulate"
 	@echo "make swap                    typical swap bench and doc/swap_tt.png"
 	@echo "make test                    unit tests, then the whole sign-off"
 	@echo "make pytest                  unit tests of the measurement code"
@@ -26,8 +35,26 @@ deps:
 	PIP_BREAK_SYSTEM_PACKAGES=1 PIP_ROOT_USER_ACTION=ignore PIP_NO_CACHE_DIR=1 \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# The PCells write preprocessed modules into the temporary folder and
+# delete them, so each build gets a folder of its own.
+layout: $(GDS)
+
+netlist: $(REDUCED)
+
+$(GDS): layout/klovan_core.py
+	@mkdir -p $(dir $@) build/tmp/layout
+	TMPDIR=$(CURDIR)/build/tmp/layout $(KLAYOUT_PYTHON) layout/klovan_core.py $@
+
+# the extracted core that the macro benches simulate
+$(REDUCED): $(GDS) klovan/reduce.py
+	signoff extract signoff/klovan_core.toml klovan_core
+	$(PYTHON) -m klovan.reduce build/extracted/klovan_core.spice $@
+
+layout-picture: $(GDS)
+	$(KLAYOUT_PYTHON) layout/picture.py $(GDS) doc/layout_core.png
+
 # typical swap bench and a plot of both outputs
-swap: deps
+swap: deps $(REDUCED)
 	signoff sim $(CONFIG) swap --corner $(CORNER) --samples 0
 	$(PYTHON) -m klovan.plot build/signoff/klovan.sim.swap/spec/swap/$(CORNER)/swap.txt doc/swap_$(CORNER).png
 
@@ -37,11 +64,14 @@ test: deps pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs whole, even after one has failed
+signoff: $(GDS) $(REDUCED)
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 # one bench at one corner, e.g. make bench BENCH=mc CORNER=ss_cold SAMPLES=20
-bench:
+bench: $(REDUCED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 cases:
@@ -53,7 +83,7 @@ cases:
 
 START_CORNERS := tt ss_cold ss_hot ff_cold
 
-start-values:
+start-values: $(REDUCED)
 	@mkdir -p build; status=0; pids=""; \
 	for corner in $(START_CORNERS); do \
 		signoff sim $(CONFIG) settle --corner $$corner --samples 0 --out build/start/$$corner \
@@ -129,7 +159,7 @@ RECORD_RUNS     := $(foreach bench,$(LIGHT_RECORDS),$(foreach corner,$(LIGHT_COR
 
 # every record at its corners, four runs at a time, then a summary
 # e.g. make records RECORDS_OUT=/tmp/records to keep build/ untouched
-records:
+records: $(REDUCED)
 	$(call timed_runs,records,record-runs,$(RECORD_RUNS))
 
 record-runs: $(RECORD_RUNS)

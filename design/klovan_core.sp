@@ -17,13 +17,6 @@ XD1 n1 vss vss vss sg13_hv_pmos w=20u l=0.5u ng=4 $ wide for low drop at the tra
 XD2 n2 n1 n1 vss sg13_hv_pmos w=20u l=0.5u ng=4
 XD3 out n2 n2 vss sg13_hv_pmos w=20u l=0.5u ng=4
 
-* bottom-plate and wire loads
-XW1 c1 vss cparasitic c=0.4p                     $ bottom plate and driver wiring, 2 % of the MIM
-XW2 c2 vss cparasitic c=0.4p
-XW3 n1 vss cparasitic c=60f
-XW4 n2 vss cparasitic c=60f
-XW5 out vss cparasitic c=80f
-
 * ----------------------------------------------------------------------------
 * Output clamp, gate on the other channel's output
 * ----------------------------------------------------------------------------
@@ -51,7 +44,6 @@ XF11 f10  f11  vss rhigh w=0.5u l=290u
 XF12 f11  f12  vss rhigh w=0.5u l=290u
 XF13 f12  f13  vss rhigh w=0.5u l=290u
 XF14 f13  out  vss rhigh w=0.5u l=290u
-XW6  tap  vss cparasitic c=30f
 
 * The amplifier's input pair loads the 2 MOhm tap with about 0.5 pF, a pole
 * near 140 kHz. A small capacitor across the lower eleven units cancels it.
@@ -102,8 +94,5 @@ XS35 s34  s35 vss rhigh w=2u l=116u
 XS36 s35  s36 vss rhigh w=2u l=116u
 XS37 s36  s37 vss rhigh w=2u l=116u
 XS38 s37  vss vss rhigh w=2u l=116u
-XW7  ref06 vss cparasitic c=30f
-XW8  thr_hi vss cparasitic c=30f
-XW9  thr_lo vss cparasitic c=30f
 
 .ends klovan_core

@@ -441,3 +441,56 @@ the same way since commit 64d0fc9, does the same. In the CI run of commit af95ea
 swap stopped again at the same two points, at ss_hot and ff_cold, and both
 finished at the first rerun. The first divergence stays the circuit's, and
 the convergence item stays in signoff/pending.
+
+26. First DRC of the drawn core
+===============================
+
+The first GDS of klovan_core failed the kit's KLayout deck in two ways
+(signoff/klovan_core.toml, check drc). A via stack from Metal1 to Metal3 or
+from Metal2 to TopMetal1 leaves a 0.06 um2 island on each metal that it only
+passes through, under the 0.144 um2 minimum area of rules M2.d, M3.d and
+M4.d (9 places). At the corners of the substrate ring, the Metal1 of the four
+ptap1 strips met with 0.16 to 0.18 um notches (rule M1.b, 8 places). Every
+via stack now gets a 0.5 um pad on each metal between its ends, and one
+closed Metal1 ring is drawn over the four strips. The next run was clean.
+
+27. Estimated wire loads in the LVS reference
+=============================================
+
+LVS refused the core's schematic while it held the nine cparasitic loads of
+the estimated wiring, because an ideal element cannot be drawn. They are
+gone from design/klovan_core.sp, and every bench now simulates the extracted
+core, whose wiring Magic gives.
+
+28. Names that the extracted core does not keep
+===============================================
+
+The extracted core names its nets after the schematic only where the match
+is unique. The divider's and the string's inner series nodes, which LVS
+merges away with their series resistors, are named after their coordinates
+(net_178_336), and each transistor finger is a device of its own, numbered
+from X0. The typed start values of the command benches held 46 such nodes
+of each channel (xcore.f1 to f13 and s1 to s37), and steady and startup
+probed the junctions of D1 and D2 by their schematic names, so ngspice would
+have found neither. The divider and string nodes are no longer typed, and
+steady and startup are now command benches that take the junction probes
+from the netlist that is simulated: every hv PMOS terminal on n1 in
+klovan_core. The operating point solves the divider and string nodes
+between the typed tap, ref06, thr_hi, thr_lo and outputs.
+
+29. Simulation cost of the extracted core
+=========================================
+
+With Magic's netlist in both channels, a steady run at ss_cold (80 us)
+took 319.1 s of ngspice analysis time against 219.7 s for the schematic
+with its estimated wire loads, started together on two cores of the same
+machine (45 % more). The count of Newton iterations rose by 4 % and the
+cost of each by 40 %. The netlist holds each transistor finger as a device
+(17 in each core against 5) and 707 wiring capacitors, 299 of them under
+1 fF, and 56 floating rhigh bodies. With the parallel fingers merged into
+one device of the same total width, finger count and junction areas, as
+the schematic gives them to the kit's models, and the 388 capacitors under 0.1 fF
+dropped (24.1 fF of Magic's 2604.7 fF), the same run took 301.0 s against
+252.3 s for a second schematic run started beside it (19 % more). Every
+macro bench simulates that reduced netlist (make netlist, klovan/reduce.py),
+and the core's own row uses Magic's netlist as it is.

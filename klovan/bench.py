@@ -62,8 +62,6 @@ CHANNEL = [
     *(f"xdrv.{name}" for name in ("gd", "gs", "gsw", "rfa", "rs", "ren", "enb", "rail",
                                   "cp1", "cp2")),
     *(f"xcore.{name}" for name in ("n1", "n2", "stop")),
-    *(f"xcore.f{index}" for index in (1, 2, *range(4, 14))),
-    *(f"xcore.s{index}" for index in (*range(1, 18), *range(21, 38))),
     *(f"xwin.{name}" for name in ("onb", "hs", "hm", "ho1", "ho2", "ho3", "ls", "lm", "lo1",
                                   "lo2", "lo3")),
 ]
@@ -180,7 +178,7 @@ def ngspice(text, name, uic=False):
     return result, False
 
 
-def attempts(name, write):
+def attempts(name, write, uic=False):
     """Run the deck that write(delay) gives, again with a later clock while ngspice stops it.
 
     A rerun starts a fresh ngspice process on the same header, hence the same
@@ -191,7 +189,7 @@ def attempts(name, write):
     logs = []
     for rerun in range(RERUNS + 1):
         delay = CLOCK_DELAY + rerun * RERUN_DELAY
-        log, stopped = ngspice(write(delay), f"{name}{rerun}")
+        log, stopped = ngspice(write(delay), f"{name}{rerun}", uic)
         logs.append(log)
         if not stopped:
             return rerun, logs
@@ -267,17 +265,72 @@ def mc():
         print(f"drawn_delvto_uv = {float(value):.6g}")
 
 
-def typed_run(title, name, params, saves, stop, before=(), elements=()):
+def typed_run(title, name, params, saves, stop, before=(), elements=(), typed=None, uic=False):
     """The macro fixture from the corner's typed values, rerun while ngspice stops it."""
-    typed = start_values(environment()["SIGNOFF_CORNER"], "ab")
+    if typed is None:
+        typed = start_values(environment()["SIGNOFF_CORNER"], "ab")
 
     def write(delay):
         return deck(title, "fixture.sp", {**params, "clock_delay": f"{delay:.9g}"}, typed,
-                    saves, stop, f"{name}.txt", before=before, elements=elements)
+                    saves, stop, f"{name}.txt", before=before, elements=elements, uic=uic)
 
-    rerun, _ = attempts(name, write)
+    rerun, _ = attempts(name, write, uic)
     ended(f"{name}.txt", stop)
     return rerun
+
+
+def junctions(channel):
+    """Junction current probes of stage 1: every hv PMOS terminal on n1 of the core.
+
+    The names come from the netlist that is simulated, because an extracted
+    core numbers its devices afresh and splits each finger into a device.
+    """
+    path = environment()["SIGNOFF_NETLIST"]
+    try:
+        netlist = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    core = re.search(r"^\.subckt\s+klovan_core\s.*?^\.ends", netlist, re.I | re.M | re.S)
+    if not core:
+        raise BenchError(f"{path}: no subcircuit klovan_core")
+    probes = []
+    for line in re.sub(r"\n\+", " ", core.group(0)).lower().splitlines():
+        tokens = line.split()
+        if len(tokens) < 6 or not tokens[0].startswith("x") or tokens[5] != "sg13_hv_pmos":
+            continue
+        for node, junction in ((tokens[1], "ijd"), (tokens[3], "ijs")):
+            if node == "n1":
+                probes.append(f"@n.xdut.xch{channel}.xcore.{tokens[0]}.nsg13_hv_pmos[{junction}]")
+    if not probes:
+        raise BenchError(f"{path}: no hv PMOS of klovan_core on n1")
+    return probes
+
+
+PUMP = ["v(xdut.xcha.xcore.n1)", "v(xdut.xcha.xcore.n2)", "v(xdut.xcha.c1)", "v(xdut.xcha.c2)"]
+FLAG_NODES = ["v(win_a_hi)", "v(win_a_lo)", "v(win_b_hi)", "v(win_b_lo)"]
+SUPPLIES = ["i(vdd)", "i(vdd12)", "i(vref)"]
+
+
+def steady(stop=80e-6):
+    """A released from power-down with its output at -1.600 V, rated load."""
+    params = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1"}
+    typed = {"out_a": -1.6, "out_b": 0.037, "xdut.xcha.xdrv.rail": 2.2, "xdut.xcha.xea.cz": 0.92}
+    saves = ["v(pd)", "v(out_a)", "v(out_b)", *SUPPLIES, *FLAG_NODES, *PUMP,
+             "v(xdut.xcha.xdrv.rail)", *junctions("a")]
+    rerun = typed_run("steady: channel A regulating from -1.600 V", "steady", params, saves, stop,
+                      typed=typed, uic=True)
+    post.steady()
+    print(f"reruns = {rerun}")
+
+
+def startup(stop=220e-6):
+    """A released from power-down with both outputs at 0 V."""
+    params = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1"}
+    saves = ["v(pd)", "v(out_a)", "v(out_b)", *SUPPLIES, *FLAG_NODES, *PUMP, *junctions("a")]
+    rerun = typed_run("startup: channel A start-up from power-down", "startup", params, saves,
+                      stop, typed={"out_a": 0.0, "out_b": 0.0}, uic=True)
+    post.startup()
+    print(f"reruns = {rerun}")
 
 
 def swap(stop=260e-6, before=()):
@@ -342,7 +395,8 @@ def table(paths):
     return text
 
 
-BENCHES = {"settle": settle, "mc": mc, "swap": swap, "loadstep": loadstep, "powerdown": powerdown}
+BENCHES = {"settle": settle, "mc": mc, "steady": steady, "startup": startup, "swap": swap,
+           "loadstep": loadstep, "powerdown": powerdown}
 
 
 def main(argv):

@@ -113,9 +113,15 @@ def idle_time(time, out, start):
 
 
 def bulk_current(data, time, stop):
-    """Stage-1 junction current into the grounded n-well, mean settled, peak whole run."""
-    prefix = "@n.xdut.xcha.xcore"
-    current = data[f"{prefix}.xd1.nsg13_hv_pmos[ijd]"] + data[f"{prefix}.xd2.nsg13_hv_pmos[ijs]"]
+    """Stage-1 junction current into the grounded n-wells, mean settled, peak whole run.
+
+    Every saved junction of the core counts: on the schematic D1's drain and
+    D2's source, on the extracted core each of their fingers."""
+    names = [name for name in data
+             if name.startswith("@n.xdut.xcha.xcore.") and name.endswith(("[ijd]", "[ijs]"))]
+    if not names:
+        raise measure.MeasureError(f"{data.path}: no column of a stage-1 junction current")
+    current = sum(data[name] for name in names)
     report("ibulk1_na", lambda: measure.mean_over_periods(time, current, PERIOD, stop - SETTLED, stop), 1e9)
     report("ibulk1_peak_na", lambda: np.max(current), 1e9)
 

@@ -35,6 +35,43 @@ def typed(channels, scale=1.0):
             for index, name in enumerate(bench.nodes(channels))}
 
 
+# Stage 1 and D3 of the core as the schematic draws them
+SCHEMATIC_CORE = """\
+.subckt klovan_core c1 c2 out other vref on tap ref06 thr_hi thr_lo vdd33 vss
+XC1 n1 c1 cap_cmim w=141u l=141u
+XD1 n1 vss vss vss sg13_hv_pmos w=20u l=0.5u ng=4 $ wide for low drop
+XD2 n2 n1 n1 vss sg13_hv_pmos w=20u l=0.5u ng=4
+XD3 out n2 n2 vss sg13_hv_pmos w=20u l=0.5u ng=4
+.ends klovan_core
+"""
+
+# Fingers of an extracted core, drain and source swapped on some of them
+EXTRACTED_CORE = """\
+* klovan_core, extracted by Magic
+.subckt klovan_drv ph1 ph2 n1 vss
+X0 n1 ph1 vss vss sg13_hv_pmos w=5u l=0.5u
+.ends klovan_drv
+.subckt klovan_core c1 c2 out other vref on tap ref06 thr_hi thr_lo
++ vdd33 vss
+X9 n1 c1 cap_cmim l=70.5u w=70.5u
+X8 out n2 n2 vss sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0
+X17 stop on vref vss sg13_hv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0
+X20 vss vss n1 vss sg13_hv_pmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0
+X21 n2 n1 n1 vss sg13_hv_pmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.5u pre_layout=0
+X45 out other vss vss sg13_hv_pmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=2u pre_layout=0
+X54 N1 N1 N2 VSS SG13_HV_PMOS ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0
+X70 n1 vss vss vss sg13_hv_pmos
++ ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0
+X77
++ n1 vss vss vss sg13_hv_pmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.5u pre_layout=0
+X90 vss vss
++ n1 vss sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0
+Cw1 c1 n1 2.62508e-14
+Rfloat0 net_150_220 0 1e15
+.ends klovan_core
+"""
+
+
 def start_file(path, tables):
     """A start-value file with one table for each corner."""
     lines = []
@@ -51,8 +88,9 @@ def signoff(monkeypatch, tmp_path):
     """The environment that signoff gives a command, in a fresh folder."""
     folder = tmp_path / "run"
     folder.mkdir()
-    for name, path in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice")):
-        path.write_text(f"* {name.lower()}\n")
+    for name, path, text in (("HEADER", tmp_path / "header.spice", ""),
+                             ("NETLIST", tmp_path / "cells.spice", SCHEMATIC_CORE)):
+        path.write_text(f"* {name.lower()}\n{text}")
         monkeypatch.setenv(f"SIGNOFF_{name}", str(path))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
@@ -69,11 +107,13 @@ def test_nodes_of_channel_a():
     assert len(names) == len(bench.SHARED) + len(bench.CHANNEL) + 4
     for name in ("xdut.ph1", "xdut.xclk.clkb", "xdut.ph1_hb", "xdut.xlp1.inb", "xdut.xlon.inb",
                  "xdut.ib_win_b", "xdut.xbias.x", "xdut.xcha.tap", "xdut.xcha.xea.cz",
-                 "xdut.xcha.xdrv.rail", "xdut.xcha.xcore.f13", "xdut.xcha.xcore.s37",
-                 "xdut.xcha.xwin.lo3", "out_a", "out_b", "win_a_hi", "win_a_lo"):
+                 "xdut.xcha.xdrv.rail", "xdut.xcha.xcore.n1", "xdut.xcha.xcore.n2",
+                 "xdut.xcha.xcore.stop", "xdut.xcha.xwin.lo3", "out_a", "out_b", "win_a_hi",
+                 "win_a_lo"):
         assert name in names, name
     assert not [name for name in names if name.startswith(("xdut.xchb.", "win_b_"))]
-    assert "xdut.xcha.xcore.s18" not in names
+    assert [name for name in names if ".xcore." in name] == [
+        "xdut.xcha.xcore.n1", "xdut.xcha.xcore.n2", "xdut.xcha.xcore.stop"]
 
 
 def test_nodes_of_both_channels():
@@ -124,6 +164,38 @@ def test_nodes_are_in_the_netlist(fixture, channels):
     assert unknown_nodes(bench.nodes(channels), fixture) == []
 
 
+def resistor_nets():
+    """Inner nets of the core that only the ends of rhigh units touch."""
+    ports, ends, others = set(), set(), set()
+    for line in joined((ROOT / "design" / "klovan_core.sp").read_text().lower()):
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*") or fields[0] == ".ends":
+            continue
+        if fields[0] == ".subckt":
+            ports.update(fields[2:])
+            continue
+        *terminals, model = [field for field in fields[1:] if "=" not in field]
+        if model == "rhigh":
+            ends.update(terminals[:2])
+            others.update(terminals[2:])
+        else:
+            others.update(terminals)
+    return ends - others - ports
+
+
+def test_divider_nets_of_the_core():
+    assert resistor_nets() == ({f"f{index}" for index in (1, 2, *range(4, 14))}
+                               | {f"s{index}" for index in (*range(1, 18), *range(21, 38))})
+
+
+@pytest.mark.parametrize("channels", ["a", "ab"])
+def test_no_typed_node_inside_the_divider(channels):
+    # Extraction names these nets by coordinates, so a deck could not set them
+    core = {name.rsplit(".", 1)[1] for name in bench.nodes(channels) if ".xcore." in name}
+    assert core == {"n1", "n2", "stop"}
+    assert not core & resistor_nets()
+
+
 def test_netlist_check_finds_a_wrong_node():
     assert unknown_nodes(["xdut.xcha.xcore.s18", "xdut.xclk.ph3", "out_c", "xdut.xcha.tap"],
                          "fixture.sp") == ["xdut.xcha.xcore.s18", "xdut.xclk.ph3", "out_c"]
@@ -159,9 +231,9 @@ def test_unknown_corner_fails(tmp_path):
 
 def test_missing_node_fails(tmp_path):
     values = typed("ab")
-    del values["xdut.xcha.xcore.s37"]
+    del values["xdut.xchb.xcore.stop"]
     path = start_file(tmp_path / "start.toml", {"tt": values})
-    with pytest.raises(bench.BenchError, match="xdut.xcha.xcore.s37"):
+    with pytest.raises(bench.BenchError, match="xdut.xchb.xcore.stop"):
         bench.start_values("tt", "ab", path)
 
 
@@ -434,14 +506,11 @@ def clock_delays(project):
 
 
 def fixture_clock_delay():
-    """The clock delay of the plain macro decks, which must all agree."""
+    """The clock delay of the plain macro deck, drift."""
     fixture = (ROOT / "benches" / "fixture.sp").read_text().lower()
     assert re.search(r"^vclk\s.*pulse\((.*)\)", fixture, re.M)[1].split()[2] == "{clock_delay}"
-    delays = set()
-    for name in ("steady", "startup", "drift"):
-        text = (ROOT / "benches" / f"{name}.sp").read_text().lower()
-        delays.add(re.search(r"^\.param .*\bclock_delay=(\S+)", text, re.M)[1])
-    (delay,) = delays
+    text = (ROOT / "benches" / "drift.sp").read_text().lower()
+    delay = re.search(r"^\.param .*\bclock_delay=(\S+)", text, re.M)[1]
     assert delay.endswith("n")
     return float(delay[:-1]) * 1e-9
 
@@ -523,8 +592,19 @@ def test_mc_short_table_fails(project):
 
 
 # ----------------------------------------------------------------------------
-# Swap and power-down on the generated tables
+# Macro benches on the generated tables
 # ----------------------------------------------------------------------------
+
+COMMAND_BENCHES = ["steady", "startup", "swap", "loadstep", "powerdown"]
+BENCH_ENDS = {"steady": case.STEADY_END, "startup": case.STARTUP_END, "swap": case.SWAP_END,
+              "loadstep": case.LOAD_END, "powerdown": case.POWERDOWN_END}
+
+# Fixed levels of the benches that start from power-down without an operating point
+UIC_STARTS = {
+    "steady":  {"out_a": -1.6, "out_b": 0.037, "xdut.xcha.xdrv.rail": 2.2, "xdut.xcha.xea.cz": 0.92},
+    "startup": {"out_a": 0.0, "out_b": 0.0},
+}
+
 
 def fake_ngspice(monkeypatch, tables=None, log="", stopped=False):
     """An ngspice that writes the given tables and log, and keeps the decks it was given."""
@@ -553,33 +633,38 @@ def post_figures(capsys, name):
     return capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
+def nominal_tables(name, **changes):
+    return case.bench_tables(name, **{**case.BENCH_SETS["nominal"][name], **changes})
+
+
+@pytest.mark.parametrize("name", COMMAND_BENCHES)
 def test_command_bench_figures(signoff, monkeypatch, capsys, typed_start, name):
     monkeypatch.setenv("SIGNOFF_DIR", str(case.CASES / "nominal"))
     expected = post_figures(capsys, name)
     monkeypatch.setenv("SIGNOFF_DIR", str(signoff))
 
-    decks = fake_ngspice(monkeypatch, case.bench_tables(name, **case.BENCH_SETS["nominal"][name]))
+    decks = fake_ngspice(monkeypatch, nominal_tables(name))
     getattr(bench, name)()
     assert capsys.readouterr().out == expected + "reruns = 0\n"
     attempt = f"{name}0"
+    uic = name in UIC_STARTS
     assert list(decks) == [attempt, f"{attempt} uic"]
-    assert decks[f"{attempt} uic"] is False
+    assert decks[f"{attempt} uic"] is uic
     (tran,) = [line for line in joined(decks[attempt]) if line.startswith("tran ")]
-    assert "uic" not in tran.split()
+    assert ("uic" in tran.split()) is uic
 
     (initial,) = [line for line in joined(decks[attempt]) if line.startswith(".ic ")]
     read = {node: float(value) for node, value in re.findall(r"v\((\S+?)\)=(\S+)", initial)}
-    assert read == pytest.approx(typed("ab"), rel=1e-9)
+    assert read == pytest.approx(UIC_STARTS.get(name, typed("ab")), rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
+@pytest.mark.parametrize("name", COMMAND_BENCHES)
 def test_command_bench_rerun_after_a_stop(signoff, monkeypatch, capsys, typed_start, name):
-    tables = case.bench_tables(name, **case.BENCH_SETS["nominal"][name])
+    tables = nominal_tables(name)
     decks = []
 
     def ngspice(text, attempt, uic=False):
-        decks.append((attempt, text))
+        decks.append((attempt, text, uic))
         if len(decks) == 1:
             return "doAnalyses: TRAN:  Timestep too small; time = 2e-05", True
         case.write_tables(os.environ["SIGNOFF_DIR"], tables)
@@ -590,31 +675,145 @@ def test_command_bench_rerun_after_a_stop(signoff, monkeypatch, capsys, typed_st
     output = capsys.readouterr()
     assert output.out.endswith("reruns = 1\n")
     assert "attempt 1 stopped" in output.err
-    assert [attempt for attempt, _ in decks] == [f"{name}0", f"{name}1"]
-    delays = [float(re.search(r"\bclock_delay=(\S+)", text)[1]) for _, text in decks]
+    assert [attempt for attempt, _, _ in decks] == [f"{name}0", f"{name}1"]
+    assert [uic for _, _, uic in decks] == [name in UIC_STARTS] * 2
+    delays = [float(re.search(r"\bclock_delay=(\S+)", text)[1]) for _, text, _ in decks]
     assert delays == pytest.approx([bench.CLOCK_DELAY, bench.CLOCK_DELAY + 157e-9], rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
+@pytest.mark.parametrize("name", COMMAND_BENCHES)
 def test_command_bench_stopped(signoff, monkeypatch, typed_start, name):
     fake_ngspice(monkeypatch, stopped=True)
     with pytest.raises(bench.BenchError, match="stopped"):
         getattr(bench, name)()
 
 
-@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
+@pytest.mark.parametrize("name", COMMAND_BENCHES)
 def test_command_bench_short_table(signoff, monkeypatch, typed_start, name):
-    stop = {"swap": case.SWAP_END, "loadstep": case.LOAD_END, "powerdown": case.POWERDOWN_END}[name] - 10e-6
-    fake_ngspice(monkeypatch, case.bench_tables(name, **case.BENCH_SETS["nominal"][name], stop=stop))
+    fake_ngspice(monkeypatch, nominal_tables(name, stop=BENCH_ENDS[name] - 10e-6))
     with pytest.raises(bench.BenchError, match="ends at"):
         getattr(bench, name)()
 
 
-@pytest.mark.parametrize("name", ["swap", "loadstep", "powerdown"])
+@pytest.mark.parametrize("name", COMMAND_BENCHES)
 def test_command_bench_without_table(signoff, monkeypatch, typed_start, name):
     fake_ngspice(monkeypatch)
     with pytest.raises(measure.MeasureError, match="cannot read"):
         getattr(bench, name)()
+
+
+@pytest.mark.parametrize("name", list(UIC_STARTS))
+def test_uic_bench_needs_no_start_values(signoff, monkeypatch, name):
+    def unread(corner, channels):
+        raise AssertionError("start values read")
+    monkeypatch.setattr(bench, "start_values", unread)
+    fake_ngspice(monkeypatch, nominal_tables(name))
+    getattr(bench, name)()
+
+
+# ----------------------------------------------------------------------------
+# Stage-1 junction probes
+# ----------------------------------------------------------------------------
+
+def probe(channel, device, junction):
+    return f"@n.xdut.xch{channel}.xcore.{device}.nsg13_hv_pmos[{junction}]"
+
+
+def core_netlist(text):
+    Path(os.environ["SIGNOFF_NETLIST"]).write_text(text)
+
+
+def test_junctions_of_the_schematic(signoff):
+    assert bench.junctions("a") == [probe("a", "xd1", "ijd"), probe("a", "xd2", "ijs")]
+    assert bench.junctions("b") == [probe("b", "xd1", "ijd"), probe("b", "xd2", "ijs")]
+
+    # The design's own core gives the columns of the generated cases
+    core_netlist((ROOT / "design" / "klovan_core.sp").read_text())
+    probes = bench.junctions("a")
+    assert probes == [probe("a", "xd1", "ijd"), probe("a", "xd2", "ijs")]
+    (columns,) = case.bench_tables("steady", **case.BENCH_SETS["nominal"]["steady"]).values()
+    assert [name for name in columns if name.endswith(("[ijd]", "[ijs]"))] == probes
+
+
+def test_junctions_of_an_extracted_core(signoff):
+    # Every finger on n1 counts, as drain or source, and no other cell's device
+    core_netlist(EXTRACTED_CORE)
+    assert bench.junctions("a") == [probe("a", "x20", "ijs"), probe("a", "x21", "ijs"),
+                                    probe("a", "x54", "ijd"), probe("a", "x70", "ijd"),
+                                    probe("a", "x77", "ijd"), probe("a", "x90", "ijs")]
+
+
+def test_junctions_without_core(signoff):
+    core_netlist(SCHEMATIC_CORE.replace("klovan_core", "klovan_pump"))
+    with pytest.raises(bench.BenchError, match="no subcircuit klovan_core"):
+        bench.junctions("a")
+
+
+def test_junctions_without_pmos_on_n1(signoff):
+    # D3 and the clamp only, and a MIM capacitor and an nmos on n1
+    core_netlist("""\
+.subckt klovan_core c1 c2 out other vref on tap ref06 thr_hi thr_lo vdd33 vss
+XC1 n1 c1 cap_cmim w=141u l=141u
+XN1 n1 on vss vss sg13_hv_nmos w=1u l=0.5u
+XG1 vss n1 vss vss sg13_hv_pmos w=1u l=0.5u
+XD3 out n2 n2 vss sg13_hv_pmos w=20u l=0.5u ng=4
+XCL out other vss vss sg13_hv_pmos w=4u l=2u
+.ends klovan_core
+""")
+    with pytest.raises(bench.BenchError, match="no hv PMOS of klovan_core on n1"):
+        bench.junctions("a")
+
+
+def test_junctions_of_an_unreadable_netlist(signoff):
+    Path(os.environ["SIGNOFF_NETLIST"]).unlink()
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.junctions("a")
+
+
+@pytest.mark.parametrize("name", list(UIC_STARTS))
+def test_uic_bench_fails_without_junctions(signoff, monkeypatch, name):
+    core_netlist("* netlist\n")
+    decks = fake_ngspice(monkeypatch, nominal_tables(name))
+    with pytest.raises(bench.BenchError, match="no subcircuit klovan_core"):
+        getattr(bench, name)()
+    assert decks == {}
+
+
+def test_steady_deck_saves_the_junctions(signoff, monkeypatch):
+    core_netlist(EXTRACTED_CORE)
+    decks = fake_ngspice(monkeypatch, nominal_tables("steady"))
+    bench.steady()
+    lines = joined(decks["steady0"])
+    assert decks["steady0 uic"] is True
+    (tran,) = [line for line in lines if line.startswith("tran ")]
+    assert tran.split() == ["tran", "1n", "8e-05", "0", "10n", "uic"]
+
+    probes = bench.junctions("a")
+    (save,) = [line for line in lines if line.startswith("save ")]
+    (wrdata,) = [line for line in lines if line.startswith("wrdata ")]
+    assert save.split()[-len(probes):] == probes
+    assert wrdata.split()[-len(probes):] == probes
+    assert wrdata.split()[1] == "steady.txt"
+    assert not [line for line in lines if "xd1" in line or "xd2" in line]
+
+
+# ----------------------------------------------------------------------------
+# Operating point of a run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("action", ["unsolved", "fallback"])
+def test_ngspice_needs_an_operating_point(project, monkeypatch, action):
+    # The fake ngspice reads its plan from the attempt number of an mc deck
+    for name in ENVIRONMENT:
+        monkeypatch.setenv(name, project.environment[name])
+    monkeypatch.setenv("PATH", project.environment["PATH"])
+    project.plan.write_text(json.dumps({"actions": [action], "drawn": [None]}))
+    control = "tran 1n 1e-06 0 10n{}\nwrdata mc.txt v(out_a)\n"
+    with pytest.raises(bench.BenchError, match="no operating point"):
+        bench.ngspice("* typed start\n" + control.format(""), "mc0")
+    log, stopped = bench.ngspice("* uic start\n" + control.format(" uic"), "mc0", uic=True)
+    assert not stopped
+    assert "Circuit: * uic start" in log
 
 
 # ----------------------------------------------------------------------------

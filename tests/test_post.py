@@ -38,7 +38,7 @@ FIGURES = {
 SETS = ["nominal", "shifted"]
 
 # Benches that klovan/bench.py writes, and the rest with a deck of their own
-COMMAND_BENCHES = ("swap", "loadstep", "powerdown")
+COMMAND_BENCHES = ("steady", "startup", "swap", "loadstep", "powerdown")
 
 
 # ----------------------------------------------------------------------------
@@ -554,7 +554,7 @@ def test_missing_event_fails(tmp_path, bench, change, message):
 @pytest.mark.parametrize("bench, column", [
     ("steady", "v(out_b)"),
     ("steady", "v(pd)"),
-    ("startup", "@n.xdut.xcha.xcore.xd2.nsg13_hv_pmos[ijs]"),
+    ("startup", "v(xdut.xcha.xcore.n1)"),
     ("swap", "v(xdut.xchb.c1)"),
     ("swap", "v(win_b_lo)"),
     ("swap", "v(out_a)"),
@@ -568,6 +568,45 @@ def test_missing_column_fails(tmp_path, bench, column):
     result = written(tmp_path, bench, change=lambda columns: columns.pop(column))
     assert result.status != 0
     assert f"no column {column}" in result.stderr
+
+
+def junction_columns(columns):
+    return [name for name in columns if name.endswith(("[ijd]", "[ijs]"))]
+
+
+@pytest.mark.parametrize("bench", ["steady", "startup"])
+def test_missing_junction_columns_fail(tmp_path, bench):
+    def change(columns):
+        for name in junction_columns(columns):
+            del columns[name]
+    result = written(tmp_path, bench, change=change)
+    assert result.status != 0
+    assert "no column of a stage-1 junction current" in result.stderr
+    assert "ibulk1_na" not in result.figures
+
+
+@pytest.mark.parametrize("bench", ["steady", "startup"])
+def test_junction_fingers_sum(tmp_path, bench):
+    # Stage 1 split into fingers as extraction gives it, or joined into one
+    # column, and a junction of channel B that must not count
+    shares = {"x20.nsg13_hv_pmos[ijs]": 0.1, "x54.nsg13_hv_pmos[ijd]": 0.2,
+              "x70.nsg13_hv_pmos[ijd]": 0.3, "x90.nsg13_hv_pmos[ijs]": 0.4}
+
+    def split(parts):
+        def change(columns):
+            total = sum(columns.pop(name) for name in junction_columns(columns))
+            for suffix, share in parts.items():
+                columns[f"@n.xdut.xcha.xcore.{suffix}"] = share * total
+            columns["@n.xdut.xchb.xcore.x20.nsg13_hv_pmos[ijs]"] = np.full_like(total, 1e-6)
+        return change
+
+    fingers = written(tmp_path / "fingers", bench, change=split(shares))
+    whole = written(tmp_path / "whole", bench, change=split({"xd1.nsg13_hv_pmos[ijd]": 1.0}))
+    assert fingers.status == whole.status == 0, fingers.stderr + whole.stderr
+    reference = committed("nominal", bench).figures
+    for name in ("ibulk1_na", "ibulk1_peak_na"):
+        assert fingers.figures[name] == pytest.approx(whole.figures[name], abs=1e-3)
+        assert fingers.figures[name] == pytest.approx(reference[name], abs=1e-3)
 
 
 @pytest.mark.parametrize("bench, missing", [
@@ -657,8 +696,10 @@ def deck(monkeypatch, tmp_path):
     """
     def lines(bench):
         if bench in COMMAND_BENCHES:
-            for name in ("DIR", "HEADER", "NETLIST"):
+            # The schematic core names the stage-1 junctions of the cases
+            for name in ("DIR", "HEADER"):
                 monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name.lower()))
+            monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "design" / "klovan_core.sp"))
             monkeypatch.setenv("SIGNOFF_CORNER", "tt")
             monkeypatch.setattr(command, "start_values",
                                 lambda corner, channels: dict.fromkeys(command.nodes(channels), 0.0))
