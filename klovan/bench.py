@@ -323,7 +323,7 @@ def steady(stop=80e-6):
     print(f"reruns = {rerun}")
 
 
-def startup(stop=220e-6):
+def startup(stop=150e-6):
     """A released from power-down with both outputs at 0 V."""
     params = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1"}
     saves = ["v(pd)", "v(out_a)", "v(out_b)", *SUPPLIES, *FLAG_NODES, *PUMP, *junctions("a")]
