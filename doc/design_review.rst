@@ -13,8 +13,10 @@ The plan was reviewed before design by readers who had no part in it. The
 table gives each failing case, its severity, the fix in the design, and the
 test or run that covers it. Bench names refer to signoff/klovan.toml. Every
 macro figure in this document comes from the CI run of commit 64d0fc9, on
-the schematic. Block figures come from runs of each block bench at tt,
-ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
+the schematic, and block figures from runs of each block bench at tt,
+ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run
+(the figures of DR-7, DR-9, DR-16, DR-21, DR-24 and DR-33 come from the CI
+run of commit 360ceb8, on the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,7 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
      - blocks
      - steady and drift start channel A with its output, rail and
        compensation node set and release pd at 1 us. mc, swap, loadstep and
-       powerdown start regulating, with 232 nodes held at each corner's settled values
+       powerdown start regulating, with 140 nodes held at each corner's settled values
        while the operating point is solved (benches/start.toml). startup
        starts at 0 V on purpose. The measurement gives no value when the
        cycle average moved more than 1 mV in the last 20 us.
@@ -89,12 +91,17 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
        and D2 each period and injects into the substrate, which the models
        do not show.
      - risk
-     - Stage 1 is to be drawn in its own well with a substrate-tie ring when
-       the core is drawn. Nothing is drawn yet.
-     - steady and startup print the stage-1 junction current, its mean over
+     - Stage 1 is drawn in an n-well of its own, with its own tap, inside a
+       closed ring of 1 um substrate ties 2 um outside the well. D3 and the
+       clamp sit in a second well, the string 33 um and the divider and
+       vref switch 150 um or more away (KLOVAN core layout, section 2).
+     - steady and startup print the stage-1 junction current, summed over
+       every device terminal on n1 of the extracted core, as its mean over
        the settled window (ibulk1_na) and its peak over the whole run
-       (ibulk1_peak_na). In steady the mean is 0.013 nA at tt and 7.12 nA
-       at ss_hot. The peaks are given under DR-24. The drawn core stands in signoff/pending.
+       (ibulk1_peak_na). In steady the mean is 0.022 nA at tt and
+       9.24 nA at ss_hot (CI run of commit 360ceb8, extracted core). The
+       peaks are given under DR-24. The kit models no substrate current,
+       so no simulation shows what the ring collects.
    * - DR-8
      - D2 sees about 3.4 V at ss_cold in regulation, above the 3.3 V rating.
      - risk
@@ -106,7 +113,7 @@ ss_cold, ss_hot and ff_cold on commit 99b924d, unless they name another run.
        bench lengths.
      - blocks CI
      - The CPU cost is measured on the macro and written in the README.
-     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
+     - README, section 5 (214 CPU minutes (12849 s) and 33.7 minutes on 8 cores, CI run of commit 360ceb8, extracted core).
 
 2. Findings of the review of the first macro
 ============================================
@@ -181,7 +188,7 @@ it. The table below gives its findings with the repairs made.
      - Benches start near their final state and are as long as their figures
        need. Edge-rate capacitors make the Newton divergence at logic
        edges rare, and the step limit is 10 ns.
-     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
+     - README, section 5 (214 CPU minutes (12849 s) and 33.7 minutes on 8 cores, CI run of commit 360ceb8, extracted core).
 
 3. Findings of the review of the revised plan
 =============================================
@@ -234,7 +241,7 @@ coverage are given in the following table.
      - The CI estimate left out runs.
      - blocks CI
      - Every run is counted.
-     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
+     - README, section 5 (214 CPU minutes (12849 s) and 33.7 minutes on 8 cores, CI run of commit 360ceb8, extracted core).
 
 4. Cases of the second reader
 =============================
@@ -315,14 +322,16 @@ table.
      - n1 rose 0.79 to 0.91 V above the grounded n-wells at every start, and
        the junction peak covered only the last 20 us of steady.
      - risk
-     - ibulk1_peak_na covers the whole run. Stage 1 gets its own ringed well
-       when the core is drawn (DR-7).
-     - In startup n1 rises up to 0.88, 0.89, 0.75 and 0.97 V above the
-       wells, and the stage-1 junctions carry over 1 uA from about 1.5 us
-       after the release until 49, 58, 66 and 30 us, with peaks of 112, 24,
-       118 and 257 uA (tt, ss_cold, ss_hot, ff_cold, startup tables). steady
-       peaks at 32 to 131 uA, from its start with the flying capacitors
-       discharged. The drawn core stands in signoff/pending.
+     - ibulk1_peak_na covers the whole run. Stage 1 has its own ringed well
+       in the drawn core (DR-7).
+     - On the extracted core, in startup n1 rises up to 0.90, 0.93, 0.78 and 0.98 V
+       above the wells, and the stage-1 junctions carry over 1 uA from
+       about 1.5 us after the release until 56, 64, 69 and 37 us, with peaks of
+       253, 111, 246 and 373 uA (tt, ss_cold, ss_hot, ff_cold, startup tables of
+       the CI run of commit 360ceb8). On the schematic of commit 64d0fc9
+       the peaks were 112, 24, 118 and 257 uA. steady peaks at
+       159 to 296 uA, from its start with the flying capacitors
+       discharged.
    * - DR-25
      - With the clock stopped while a channel is enabled, the rail clamp
        shunts the mirror current (77 to 129 uA) and the compensation node
@@ -350,7 +359,7 @@ table.
        values. mc simulates channel A with the shared blocks and B's output
        as its load for 60 us, and the swap has sel at 10 us.
      - swap's flags before sel and the swap plot in the README. Cost in the
-       README, section 4.
+       README, section 5.
    * - DR-28
      - Several claimed figures had no row, so a regression would pass.
      - sign-off
@@ -407,7 +416,7 @@ findings and their coverage are given in the following table.
      - blocks CI
      - mc on one channel for 60 us, the swap at 260 us, faults aimed at short
        rows.
-     - README, section 4 (170 CPU minutes (10223 s) and 24.7 minutes on 8 cores, CI run of commit 64d0fc9).
+     - README, section 5 (214 CPU minutes (12849 s) and 33.7 minutes on 8 cores, CI run of commit 360ceb8, extracted core).
    * - DR-34
      - A restart after 20 to 35 us of power-down began from a discharged
        compensation node with no hold.

@@ -108,3 +108,51 @@ The tap, ref06, thr_hi and thr_lo leave on Metal2 tracks of their arrays.
 The divider's nearest unit is 41 um from C2's plates and the string's
 lowest track 60 um above the capacitors, and no wire of n1, n2, c1 or c2
 crosses either array.
+
+4. Checks and extraction
+========================
+
+signoff/klovan_core.toml runs the kit's KLayout deck (density and antenna
+rules aside), Magic's extraction with netgen's match against
+design/klovan_core.sp, and the core's rows at tt, ss_cold, ss_hot and
+ff_cold. The following table gives its figures in the CI run of commit
+360ceb8, which ended SIGNOFF PASS.
+
+=============================================  ==========================
+Figure                                         Value
+=============================================  ==========================
+DRC errors                                     0
+LVS                                            match
+Area, bounding box                             133 184 um2
+Wiring capacitance (Magic)                     2604.7 fF
+Of it on the 56 floating rhigh bodies          1737.7 fF
+Pump nodes to divider and string nets          0 aF
+core_error, tt / ss_cold / ss_hot / ff_cold    -1.06 / -1.44 / -1.16 / -0.89 mV
+=============================================  ==========================
+
+The area is larger than the 70 000 to 80 000 um2 of the first estimate,
+because the divider runs beside the capacitors, 41 um from their plates,
+instead of over a corner of them, and the string sits above the devices.
+
+Magic gives each transistor finger as a device and each rhigh body as a
+floating net held by 1e15 ohm, which carries two thirds of the wiring
+capacitance. Bench core and the coupling figure read Magic's netlist as it
+is. The macro benches read build/extracted/klovan_core.reduced.spice, which
+`make netlist` writes with klovan/reduce.py: the parallel fingers of each
+transistor become one device of the same total width, finger count and
+junction areas, and the capacitors under 0.1 fF are dropped (388
+of 707, 24.1 fF). A steady run at ss_cold cost 45 % more than the
+schematic with Magic's netlist and 19 % more with the reduced one (KLOVAN
+design failures met, section 29).
+
+5. Planted layout fault
+=======================
+
+tests/faults/divider_unit_long.patch draws F4, the divider unit just below
+the tap, 300 um long instead of 290 um. The patched layout stayed clean in
+DRC, and LVS, which merges F4 to F14 into one resistor, found it 0.3 %
+long, inside its 1 % tolerance (signoff run --only drc,lvs on a patched
+copy of the working tree before commit 909af2d). The tap rises by about 1.5 mV, and core_error moves from
+-1.06 mV to -7.94 mV at tt, outside its 3 mV.
+The same slip on F3, above the tap, is 1.1 % of the merged upper three
+units and was refused by LVS in a trial on the working tree.

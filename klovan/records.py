@@ -16,7 +16,7 @@ LOADS = {
     "half": ["alter cla c=0.5n"],
 }
 
-# Events, as benches/startup.sp and klovan.bench.powerdown
+# Events, as klovan.bench.startup and klovan.bench.powerdown
 RELEASE = 1e-6
 DOWN    = 5e-6
 HELD    = 35e-6
