@@ -35,18 +35,18 @@ deps:
 	PIP_BREAK_SYSTEM_PACKAGES=1 PIP_ROOT_USER_ACTION=ignore PIP_NO_CACHE_DIR=1 \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The PCells write preprocessed modules into the temporary folder and
-# delete them, so each build gets a folder of its own.
 layout: $(GDS)
 
 netlist: $(REDUCED)
 
+# The PCells write preprocessed modules into the temporary folder and
+# delete them, so each build gets a folder of its own.
 $(GDS): layout/klovan_core.py
 	@mkdir -p $(dir $@) build/tmp/layout
 	TMPDIR=$(CURDIR)/build/tmp/layout $(KLAYOUT_PYTHON) layout/klovan_core.py $@
 
 # the extracted core that the macro benches simulate
-$(REDUCED): $(GDS) klovan/reduce.py
+$(REDUCED): $(GDS) design/klovan_core.sp klovan/reduce.py
 	signoff extract signoff/klovan_core.toml klovan_core
 	$(PYTHON) -m klovan.reduce build/extracted/klovan_core.spice $@
 

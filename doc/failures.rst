@@ -446,7 +446,7 @@ the convergence item stays in signoff/pending.
 ===============================
 
 The first GDS of klovan_core failed the kit's KLayout deck in two ways
-(signoff/klovan_core.toml, check drc). A via stack from Metal1 to Metal3 or
+(signoff/klovan_core.toml, check drc, working tree before commit 909af2d). A via stack from Metal1 to Metal3 or
 from Metal2 to TopMetal1 leaves a 0.06 um2 island on each metal that it only
 passes through, under the 0.144 um2 minimum area of rules M2.d, M3.d and
 M4.d (9 places). At the corners of the substrate ring, the Metal1 of the four
@@ -484,7 +484,8 @@ between the typed tap, ref06, thr_hi, thr_lo and outputs.
 With Magic's netlist in both channels, a steady run at ss_cold (80 us)
 took 319.1 s of ngspice analysis time against 219.7 s for the schematic
 with its estimated wire loads, started together on two cores of the same
-machine (45 % more). The count of Newton iterations rose by 4 % and the
+machine (45 % more). Both ran the steady bench's own deck, written on the
+working tree before commit 909af2d. The count of Newton iterations rose by 4 % and the
 cost of each by 40 %. The netlist holds each transistor finger as a device
 (17 in each core against 5) and 707 wiring capacitors, 299 of them under
 1 fF, and 56 floating rhigh bodies. With the parallel fingers merged into

@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from klovan import PERIOD, measure, post
+from klovan.reduce import subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 START = ROOT / "benches" / "start.toml"
@@ -290,12 +291,11 @@ def junctions(channel):
         netlist = Path(path).read_text(errors="replace")
     except OSError as error:
         raise BenchError(f"{path}: cannot read ({error})") from None
-    core = re.search(r"^\.subckt\s+klovan_core\s.*?^\.ends", netlist, re.I | re.M | re.S)
-    if not core:
+    elements = subcircuit(netlist, "klovan_core")
+    if elements is None:
         raise BenchError(f"{path}: no subcircuit klovan_core")
     probes = []
-    for line in re.sub(r"\n\+", " ", core.group(0)).lower().splitlines():
-        tokens = line.split()
+    for tokens in elements:
         if len(tokens) < 6 or not tokens[0].startswith("x") or tokens[5] != "sg13_hv_pmos":
             continue
         for node, junction in ((tokens[1], "ijd"), (tokens[3], "ijs")):
@@ -310,14 +310,16 @@ PUMP = ["v(xdut.xcha.xcore.n1)", "v(xdut.xcha.xcore.n2)", "v(xdut.xcha.c1)", "v(
 FLAG_NODES = ["v(win_a_hi)", "v(win_a_lo)", "v(win_b_hi)", "v(win_b_lo)"]
 SUPPLIES = ["i(vdd)", "i(vdd12)", "i(vref)"]
 
+# pd released at 1 us, sel low
+RELEASED = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1"}
+
 
 def steady(stop=80e-6):
     """A released from power-down with its output at -1.600 V, rated load."""
-    params = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1"}
     typed = {"out_a": -1.6, "out_b": 0.037, "xdut.xcha.xdrv.rail": 2.2, "xdut.xcha.xea.cz": 0.92}
     saves = ["v(pd)", "v(out_a)", "v(out_b)", *SUPPLIES, *FLAG_NODES, *PUMP,
              "v(xdut.xcha.xdrv.rail)", *junctions("a")]
-    rerun = typed_run("steady: channel A regulating from -1.600 V", "steady", params, saves, stop,
+    rerun = typed_run("steady: channel A regulating from -1.600 V", "steady", RELEASED, saves, stop,
                       typed=typed, uic=True)
     post.steady()
     print(f"reruns = {rerun}")
@@ -325,9 +327,8 @@ def steady(stop=80e-6):
 
 def startup(stop=150e-6):
     """A released from power-down with both outputs at 0 V."""
-    params = {"pd_start": "{vdd12}", "pd_edge1": "1u", "pd_edge2": "1", "sel_rise": "1"}
     saves = ["v(pd)", "v(out_a)", "v(out_b)", *SUPPLIES, *FLAG_NODES, *PUMP, *junctions("a")]
-    rerun = typed_run("startup: channel A start-up from power-down", "startup", params, saves,
+    rerun = typed_run("startup: channel A start-up from power-down", "startup", RELEASED, saves,
                       stop, typed={"out_a": 0.0, "out_b": 0.0}, uic=True)
     post.startup()
     print(f"reruns = {rerun}")

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
-from klovan.reduce import ReduceError, number
+from klovan.reduce import ReduceError, number, subcircuit
 
 PUMP = {"c1", "c2", "n1", "n2"}
 TAPS = {"tap", "ref06", "thr_hi", "thr_lo"}
@@ -19,12 +18,11 @@ class CouplingError(Exception):
 
 
 def core_lines(text):
-    """Element lines of subcircuit klovan_core, continuations joined."""
-    found = re.search(r"^\.subckt\s+klovan_core\s.*?^\.ends", text, re.I | re.M | re.S)
-    if not found:
+    """Element lines of subcircuit klovan_core, as tokens."""
+    elements = subcircuit(text, "klovan_core")
+    if elements is None:
         raise CouplingError("no subcircuit klovan_core")
-    lines = re.sub(r"\n\+", " ", found.group(0)).lower().splitlines()
-    return [line.split() for line in lines[1:-1] if line.strip() and not line.startswith("*")]
+    return elements
 
 
 def farads(token):

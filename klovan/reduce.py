@@ -26,6 +26,18 @@ def number(token):
     return float(match.group(1)) * SCALE[suffix and suffix.lower()]
 
 
+def subcircuit(text, name):
+    """Element lines of one subcircuit as lower-case tokens, continuations
+    joined and comments left out, or None where the netlist has no such
+    subcircuit."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text.replace("\r\n", "\n"),
+                      re.I | re.M | re.S)
+    if not found:
+        return None
+    lines = re.sub(r"\n\+", " ", found.group(0)).lower().splitlines()
+    return [line.split() for line in lines[1:-1] if line.strip() and not line.startswith("*")]
+
+
 def parameters(tokens):
     found = {}
     for token in tokens:

@@ -18,8 +18,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # ----------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "pSD": (14, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 LABEL = 25
@@ -306,14 +305,6 @@ def column_side(order, column):
     """True where the unit's first net is at the bottom end."""
     entry = order[column]
     return entry is None or int(entry[0][1:]) % 2 == 1
-
-
-def interleave(size, groups):
-    """Columns 1..size of each unit name, dummies at 0 and size + 1."""
-    order = [None] * (size + 2)
-    for name, column in groups:
-        order[column] = name
-    return order
 
 
 # divider: F1..F3 above the tap, F4..F14 below, vref at F1
