@@ -321,7 +321,12 @@ commit 64d0fc9, so the machine was slower on this day by some 20 %.
 
 The project's budget is 200 CPU minutes and 30 minutes on 8 cores. This run
 missed both, by 7 % and 12 %, and the budget stands in signoff/pending as
-ci_budget.
+ci_budget. A last clean-clone run, of commit 6b8a23b, which only moved code
+into shared functions after commit e434e64, ended SIGNOFF OPEN with every
+figure equal to this run's and took 240 CPU minutes (14417 s) and
+36.6 minutes. Its 40 mismatch samples took 4828 s of analysis time against
+3518 s here for the same runs, so the machine's speed moved by more than a
+third between two runs on one day.
 The first clean-clone run of the drawn core, of commit 909af2d, with Magic's
 reduced netlist but start values from the schematic and a 220 us start-up,
 took 220 CPU minutes (13225 s) and 35.2 minutes, and ended SIGNOFF FAIL:
