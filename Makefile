@@ -27,6 +27,7 @@ help:
 	@echo "make start-values            regenerate benches/start.toml from bench settle"
 	@echo "make crossings               block benches at the crossed corners"
 	@echo "make records                 light-load and restart records"
+	@echo "make model-records           window and load-step records on the model"
 	@echo "make clean                   remove build/ and spec/"
 
 # Python packages the measurements and plots import. Debian marks its own
@@ -169,3 +170,33 @@ $(RECORDS_OUT)/%.time: FORCE
 	@mkdir -p $(dir $@)
 	/usr/bin/time -v -o $@ signoff sim $(RECORD_CONFIG) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) \
 		--samples 0 --out $(RECORDS_OUT)/$* -j 1 >$(RECORDS_OUT)/$*.log 2>&1
+
+# ----------------------------------------------------------------------------
+# Window and load-step records on the channel model, outside CI
+# ----------------------------------------------------------------------------
+
+MODEL_OUT     ?= build/model_records
+MODEL_SAMPLES ?= 20
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: model-records
+
+# Window block runs over mismatch at tt and the model's fit at each corner,
+# side by side, then the model runs of both records
+model-records: $(REDUCED)
+	@mkdir -p $(MODEL_OUT); status=0; pids=""; \
+	signoff sim $(CONFIG) model_window --corner tt --samples $(MODEL_SAMPLES) -j 4 \
+		--out $(MODEL_OUT)/window >$(MODEL_OUT)/window.log 2>&1 & pids="$$pids $$!"; \
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model_fit --corner $$corner --samples 0 --out $(MODEL_OUT)/fit_$$corner \
+			>$(MODEL_OUT)/fit_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	[ $$status -eq 0 ] || { echo "model-records: a block run failed, see $(MODEL_OUT)/*.log"; exit 1; }
+	$(PYTHON) -m klovan.model_records window $(MODEL_OUT)/window/spec/model_window \
+		$(MODEL_OUT)/fit_tt/spec/model_fit/tt $(MODEL_OUT) >$(MODEL_OUT)/window.txt
+	@cat $(MODEL_OUT)/window.txt
+	$(PYTHON) -m klovan.model_records loadstep \
+		$(foreach corner,$(MODEL_CORNERS),$(MODEL_OUT)/fit_$(corner)/spec/model_fit/$(corner)) \
+		$(MODEL_OUT) >$(MODEL_OUT)/loadstep.txt
+	@cat $(MODEL_OUT)/loadstep.txt

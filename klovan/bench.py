@@ -152,8 +152,12 @@ def deck(title, fixture, params, typed, saves, stop, table, extra=(), before=(),
     ])
 
 
-def ngspice(text, name, uic=False):
-    """Run one deck in the bench folder. Returns its log and whether it stopped."""
+def ngspice(text, name, uic=False, solved=True):
+    """Run one deck in the bench folder. Returns its log and whether it stopped.
+
+    solved: the deck's transient starts from an operating point (no uic),
+    which must be a solved one. A deck of DC and ac analyses gives False.
+    """
     folder = Path(environment()["SIGNOFF_DIR"])
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(text)
@@ -162,20 +166,20 @@ def ngspice(text, name, uic=False):
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     result = log.read_text(errors="replace")
 
-    # A typed start must come from a solved operating point, never a fallback
-    if not uic and (SOLVED not in result or FALLBACK.search(result)):
-        raise BenchError(f"{log}: no operating point with the typed nodes held")
-    if STOPPED.search(result):
-        return result, True
+    stopped = STOPPED.search(result)
     failed = FAILED.search(result)
-    if done.returncode or failed:
-        if failed:
-            begin = result.rfind("\n", 0, failed.start()) + 1
-            end = result.find("\n", failed.end())
-            reason = result[begin:end if end >= 0 else None].strip()
-        else:
-            reason = f"exit {done.returncode}"
-        raise BenchError(f"{log}: ngspice failed ({reason})")
+    if failed and not stopped:
+        begin = result.rfind("\n", 0, failed.start()) + 1
+        end = result.find("\n", failed.end())
+        raise BenchError(f"{log}: ngspice failed ({result[begin:end if end >= 0 else None].strip()})")
+
+    # A typed start must come from a solved operating point, never a fallback
+    if solved and not uic and (SOLVED not in result or FALLBACK.search(result)):
+        raise BenchError(f"{log}: no operating point with the typed nodes held")
+    if stopped:
+        return result, True
+    if done.returncode:
+        raise BenchError(f"{log}: ngspice failed (exit {done.returncode})")
     return result, False
 
 
