@@ -34,6 +34,8 @@ AMP_CTRL = {"i1": 0.6, "i2": 0.9, "i3": 1.2}
 AMP_SPAN = 0.1
 SWING_FROM = 0.05
 SWING_TO = 0.36
+AW_FROM = 0.1
+AW_TO = 0.2
 INN = 0.6
 AMP_RELEASE = 1e-6
 
@@ -164,13 +166,13 @@ def amp_block():
         raise ModelError(f"amp_sweep.txt: no dv from {balance + SWING_FROM:.3g} to {SWING_TO} V")
     params["ea_vtop"] = float(np.mean(sweep["ctrl_t"][high] - (INN + dv[high])))
 
-    # anti-windup: cz above start while the clamp takes half the tail current or more
-    current = fit.amp_current(dv, sweep["ctrl_w"], params["ea_gm"], params["ea_it"],
-                              params["ea_p"], 0.0, params["ea_vos"], 0.0)
-    clamped = current >= params["ea_it"] / 2
-    if np.count_nonzero(clamped) < 2:
-        raise ModelError("amp_sweep.txt: W never drives half its tail current into the clamp")
-    params["aw_v"] = float(np.mean((sweep["cz_w"] - sweep["start_w"])[clamped]))
+    # anti-windup: cz above start while the amplifier, driven 0.1 to 0.2 V
+    # past its balance, pushes most of its tail current into the clamp
+    driven = (dv >= balance + AW_FROM) & (dv <= balance + AW_TO)
+    if np.count_nonzero(driven) < 2:
+        raise ModelError(f"amp_sweep.txt: no dv from {balance + AW_FROM:.3g} to "
+                         f"{balance + AW_TO:.3g} V")
+    params["aw_v"] = float(np.mean((sweep["cz_w"] - sweep["start_w"])[driven]))
 
     admittance = table("amp_admittance.txt")
     columns = [name for name in admittance if name not in ("scale", "frequency")]
