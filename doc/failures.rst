@@ -495,3 +495,32 @@ dropped (24.1 fF of Magic's 2604.7 fF), the same run took 301.0 s against
 252.3 s for a second schematic run started beside it (19 % more). Every
 macro bench simulates that reduced netlist (make netlist, klovan/reduce.py),
 and the core's own row uses Magic's netlist as it is.
+
+30. Model start-up fast by the flying capacitors
+================================================
+
+The first fitted model reached the 2 % band at 49.3 us at tt against 52.8 us
+for one channel's transistors, 6.7 % fast, with a ramp up to 60 mV ahead at
+10 us while the rail sat within 0.12 V of the transistors'. While the output
+ramps, the pumped nodes move with it (n2 by the whole step, n1 by half), so
+part of each transfer recharges the flying capacitors instead of the load.
+The model now adds C_pump = C_2 + C_1 / 2 to the load capacitance, with C_1
+and C_2 measured by an ac run of the extracted core (29.9 pF each at tt),
+and the same start-up reads 52.4 us (0.7 %). Both runs were the bench model
+at tt on the working tree before commit 83772ec.
+
+31. Model fits that did not converge
+====================================
+
+Three fits failed on the first block runs at tt, each found in the bench
+model before commit 83772ec. The admittance of ctrl, fitted with R_z, C_c,
+g_o and C_x as they are, stopped at 18 MOhm and 13 pF with 96 % error,
+because the four values span twenty decades. It now fits their logarithms
+from starts read off the ends of the sweep and gives 3.86 MOhm and 3.49 pF
+(0.7 %). The fit ends at 300 kHz, because the four-element admittance
+misses by 2.6 % up to 1 MHz and 5.3 % up to 10 MHz. The rail clamp's sweep was fitted from
+0.1 uA, where the 2 MOhm stack and not the shunt sets the current, and
+missed by 75 %. It now starts at 1 uA (1.5 %). Pump cells fed with 15 uA
+into -0.4 and -1.0 V were still moving by 2 to 4 % after 10 us, at rail
+levels that no start or swap reaches, so the low feed now runs at -1.6 V
+alone, near regulation.

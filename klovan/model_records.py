@@ -27,6 +27,9 @@ DRAWS_OF = [("win_hi_os_mv", "WIN_HI_OS", 1e-3), ("win_lo_os_mv", "WIN_LO_OS", 1
             ("div_tap0_mv", "DIV_TAP0", 1e-3), ("div_k", "DIV_K", 1.0)]
 DRAWN = [figure for figure, _, _ in DRAWS_OF]
 
+# Bands of the rows window_trip_hi and window_trip_lo, mV
+BANDS = {"hi": (-1475.0, -1425.0), "lo": (-1775.0, -1725.0)}
+
 # Load steps: (base, step, R_LOAD), the rated one as the transistor loadstep bench
 STEPS = [(1e-6, 1e-6, 1e12), (2e-6, 2e-6, 1e12), (0.0, 4e-6, 400e3), (8e-6, 8e-6, 1e12)]
 STEP_AT = 400e-6
@@ -140,7 +143,9 @@ def window(sample_folder, fit_folder, out):
         for source, values in (("transistors", measured[f"trip_{flag}_mv"]), ("model", model[flag])):
             lines.append(f"trip_{flag}_mv {source}: mean {np.mean(values):.2f} "
                          f"sigma {np.std(values, ddof=1):.2f} min {np.min(values):.2f} "
-                         f"max {np.max(values):.2f}")
+                         f"max {np.max(values):.2f} outside the row's band "
+                         f"{np.count_nonzero((values < BANDS[flag][0]) | (values > BANDS[flag][1]))} "
+                         f"of {values.size}")
     return lines
 
 

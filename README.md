@@ -17,16 +17,19 @@ Release 0.2 is complete in its three parts. The loop, start-up and clamp
 were repaired, every bench gives its figures at every corner and mismatch
 sample, and one channel's pump core is drawn (section 3). Every macro bench
 simulates the extracted core in both channels, and the other blocks as
-schematics (transistors with junction areas). The last whole sign-off ended
-SIGNOFF OPEN (section 2), so the macro is not signed off. signoff/pending lists
-what is open: the parts of release 0.3 (model, model_fault, bist, bist_flow,
-logic_fault, datasheet, and the rows model_startup, bist_bench, bist_reset,
+schematics (transistors with junction areas). Release 0.3 adds a
+real-number SystemVerilog model of one channel, fitted at each corner from
+block runs in the same bench, which agrees with the transistors on
+start-up time within 5.5 % (section 4). The last whole sign-off ended
+SIGNOFF FAIL on the faults check (section 2), and the macro is not signed
+off. signoff/pending lists what is open: the rest of release 0.3 (bist,
+bist_flow, logic_fault, datasheet, and the rows bist_bench, bist_reset,
 flow_setup, flow_hold and flow_route that they carry), series_current (a
-design-review figure missed after three recorded attempts), missing_clock (a
-detector outside the specification) and convergence (ngspice's retry, with
-the check that stands in). That run took 214 CPU minutes and 33.7 minutes
-on 8 cores, over the project's budget of 200 CPU minutes and 30 minutes
-(section 5), and the budget stands in signoff/pending as ci_budget.
+design-review figure missed after three recorded attempts), missing_clock
+(a detector outside the specification), convergence (ngspice's retry, with
+the check that stands in) and ci_budget: that run took 255 CPU minutes and
+39.2 minutes on 8 cores, against the project's 200 CPU minutes and 30
+minutes (section 6).
 
 ## 1. Block diagram
 
@@ -88,7 +91,16 @@ channels, with the other blocks as schematics. The run ended SIGNOFF OPEN.
 Every row that the benches of this release hold was met at every corner it
 names, and every run, each of the 40 mismatch samples included, gave its
 figures at the first attempt. All three planted faults were caught
-(section 6).
+(section 7).
+
+The clean-clone run of commit 83772ec, which added the model, gave every
+one of these figures again, equal to the last digit, and met the rows
+model_startup and model_vout at every corner (section 4). It ended
+SIGNOFF FAIL, because the model fault ea_pair_unequal stopped the model
+bench at three corners instead of failing model_vout there (KLOVAN channel
+model, section 3). Commit a490f88 mends the fit, and the model bench on a
+patched copy then gave model_vout -354 to -714 mV at the four corners. No
+clean-clone run of commit a490f88 was seen.
 
 The following table gives each row at every corner, with its limit. The
 mismatch rows hold 20 fixed-seed samples at each of ss_cold and ss_hot.
@@ -250,13 +262,42 @@ same total width, finger count and junction areas, and the 388
 capacitors under 0.1 fF dropped (24.1 fF of 2604.7 fF).
 signoff checks that this netlist matches the schematic and holds at least
 half of Magic's capacitance. Bench core uses Magic's netlist as it is. The
-reason is the cost of each macro run (section 5).
+reason is the cost of each macro run (section 6).
 
-## 4. Set-up
+## 4. Channel model
+
+model/klovan_channel.sv is a real-number model of one channel in
+SystemVerilog, cycle-averaged and stepped every 20 ns in Icarus. The
+command bench model runs five short block decks of the pump, drive,
+amplifier, core and window at its corner (benches/model/), fits the
+model's 46 parameters with klovan/fit.py, runs the model's start-up and one
+channel's transistor start-up (benches/channel.sp) from the same netlist,
+and prints both. Its equations, fits and records are in KLOVAN channel
+model (doc/model.rst). The following table gives the bench's figures in
+the CI run of commit 83772ec.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Unit |
+|--------|----|---------|--------|---------|------|
+| model_startup (startup_err_pct), at most 15 | 0.68 | 2.56 | 1.49 | 5.48 | % |
+| Start-up, model / transistors | 52.4 / 52.8 | 60.8 / 62.4 | 60.2 / 61.1 | 52.7 / 49.9 | us |
+| model_vout, -1640 to -1560 | -1599.7 | -1600.2 | -1599.9 | -1600.0 | mV |
+| Ripple estimate, model / transistors | 1.52 / 1.47 | 1.48 / 1.45 | 1.52 / 1.47 | 1.56 / 1.49 | mV |
+| Simulated us per CPU second, model / transistors | 339 / 1.78 | 263 / 1.63 | 273 / 1.46 | 257 / 1.73 | |
+
+The model's start-up of 150 us takes about 0.5 CPU s, about 170 times
+less than one channel's transistors, both measured in the same run. The row
+model_vout is the project's own and holds the model's settled output as
+vout_active holds the transistors'. `make model-records` runs the two
+records on the model outside CI: the window trip points across mismatch
+(100 model channels drawn from the sigmas of 20 transistor samples) and
+load steps from 1 to 16 uA at every corner. Both are in KLOVAN channel
+model, sections 4 and 5.
+
+## 5. Set-up
 
 Two commands do all the set-up on a fresh machine of the kind that CI runs on
-(ngspice, Magic, netgen, the IHP SG13G2 kit under PDK_ROOT and signoff on the
-path). Both first install the Python packages that the project imports
+(ngspice, Icarus Verilog, Magic, netgen, the IHP SG13G2 kit under PDK_ROOT and
+signoff on the path). Both first install the Python packages that the project imports
 (numpy, scipy, pytest, matplotlib and klayout, listed in requirements.txt)
 into the python3 that runs them, Debian's own Python included, and draw and
 extract the core. The first runs the typical swap bench and writes a plot of
@@ -284,7 +325,7 @@ locked limits and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, with its reason.
 
-## 5. Simulation cost
+## 6. Simulation cost
 
 As simulated, the macro holds 290 MOS devices (88 of them in kit standard
 cells), 123 rhigh resistors, 59 cap_cmim capacitors and the 79 estimated
@@ -319,8 +360,17 @@ section 3 (KLOVAN design failures met, section 29). The same deck of the
 schematic took 196.8 s alone on the same day, and 163.2 s in the CI run of
 commit 64d0fc9, so the machine was slower on this day by some 20 %.
 
-The project's budget is 200 CPU minutes and 30 minutes on 8 cores. This run
-missed both, by 7 % and 12 %, and the budget stands in signoff/pending as
+The clean-clone run of commit 83772ec added the bench model (four block
+runs, fits and one channel's transistor start-up of 150 us, about 110 CPU s
+a corner, 365 s of it ngspice analysis of the start-ups) and the model
+fault's reruns (303 s of wall time for the faults check), and took 255 CPU
+minutes (15323 s) and 39.2 minutes. Its other benches took 4454 s (mc),
+3339 s (swap), 2034 s (startup), 1157 s (powerdown), 1139 s (loadstep),
+846 s (steady) and 791 s (drift) of analysis time, 2 to 27 % more than in
+the run of commit 360ceb8 for the same netlists and time points.
+
+The project's budget is 200 CPU minutes and 30 minutes on 8 cores. The run
+of commit 360ceb8 missed both, by 7 % and 12 %, and the budget stands in signoff/pending as
 ci_budget. A last clean-clone run, of commit 6b8a23b, which only moved code
 into shared functions after commit e434e64, ended SIGNOFF OPEN with every
 figure equal to this run's and took 240 CPU minutes (14417 s) and
@@ -350,21 +400,29 @@ crossing runs took 4072 CPU s (KLOVAN block benches at crossed corners,
 section 2), and the 12 records 7271 CPU s (KLOVAN records outside CI,
 section 1), both on the schematic core.
 
-## 6. Verification
+## 7. Verification
 
 The measurement code in klovan/ (cycle average, settling, ripple, ring ratio,
 supply current, largest device voltage and its burst, overshoot, time to
 enter a band), the bench scripts in klovan/post.py and the command benches in
 klovan/bench.py, and the coupling figure and the netlist reduction of the
 extracted core (klovan/coupling.py, klovan/reduce.py) are tested by pytest
-(396 tests) on waveforms with known answers, which tests/make_cases.py
+on waveforms with known answers, which tests/make_cases.py
 writes into tests/cases/, on small netlists written in the tests, and with a
 stand-in ngspice for the command benches. Bench events (release, swap,
 load step, power-down) are found in the saved inputs, so no bench time is
 typed twice. A missing column, missing file, garbled line or missing event
 makes a script fail, and an unsettled waveform gives no value.
 
-Three faults are planted by patches in tests/faults/. window_port_order
+The model's fitting code (klovan/fit.py) has 54 known-answer tests of its
+own in tests/test_fit.py, each fit run on data made by its model function
+from chosen values, and pytest has 450 tests in all.
+
+Four faults are planted by patches in tests/faults/. ea_pair_unequal draws
+the amplifier's second input device at 4 um instead of 40 um, which moves
+the fitted offset and the model's settled output to -354 to -714 mV, and
+is aimed at row model_vout (section 2 gives its state in CI). The other
+three are older. window_port_order
 swaps the thresholds of a window and is caught by row window_trip_hi.
 clamp_own_gate ties the output clamp's gate to its own output in
 klovan_channel, which leaves the idle output open and loads the active
