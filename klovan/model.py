@@ -15,7 +15,8 @@ from klovan import PERIOD, bench, fit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model"
-SOURCES = [ROOT / "model" / "klovan_channel.sv", ROOT / "model" / "klovan_startup_tb.sv"]
+CHANNEL = ROOT / "model" / "klovan_channel.sv"
+STARTUP = ROOT / "model" / "klovan_startup_tb.sv"
 
 # Start-up of both the transistors and the model: release at 1 us, 150 us in all
 RELEASE = 1e-6
@@ -325,42 +326,47 @@ def parameter_file(values, corner):
     return "\n".join(lines) + "\n"
 
 
-def run_model(values, corner, trace="model.txt", stop=STOP):
-    """Compile and run the model's start-up; returns its table and CPU seconds."""
-    folder = Path(bench.environment()["SIGNOFF_DIR"])
-    (folder / "klovan_params.svh").write_text(parameter_file(values, corner))
-    compiled = folder / "startup.vvp"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    steps = [["iverilog", "-g2012", "-I", str(folder), "-o", str(compiled),
-              f"-Pklovan_startup_tb.STOP_NS={stop * 1e9:.6g}",
-              f"-Pklovan_startup_tb.RELEASE_NS={RELEASE * 1e9:.6g}",
-              f"-Pklovan_startup_tb.SAMPLE_NS={TRACE_SAMPLE_NS:.6g}",
-              *map(str, SOURCES)],
-             ["vvp", "-n", str(compiled), f"+trace={folder / trace}"]]
-    logs = []
-    cpu = 0.0
-    for index, command in enumerate(steps):
+def simulate(folder, parameters, bench, top, plusargs=(), defines=()):
+    """Compile and run one model testbench in folder with the given parameter
+    file text; returns its output and the CPU seconds of the run alone."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "klovan_params.svh").write_text(parameters)
+    compiled = folder / "tb.vvp"
+    commands = [["iverilog", "-g2012", "-I", str(folder), "-o", str(compiled),
+                 *(f"-P{top}.{name}={value}" for name, value in defines),
+                 str(CHANNEL), str(bench)],
+                ["vvp", "-n", str(compiled), *plusargs]]
+    for command in commands:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL)
-        logs.append(done.stdout + done.stderr)
-        if done.returncode or "error" in (done.stdout + done.stderr).lower():
-            raise ModelError(f"{command[0]} failed (exit {done.returncode}): "
-                             f"{(done.stdout + done.stderr).strip()[-400:]}")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        if index == 1:
-            cpu = (after.ru_utime + after.ru_stime) - (middle.ru_utime + middle.ru_stime)
-        middle = after
-    (folder / "model.log").write_text("\n".join(logs))
+        text = done.stdout + done.stderr
+        if done.returncode or "error" in text.lower():
+            raise ModelError(f"{command[0]} failed in {folder} (exit {done.returncode}): "
+                             f"{text.strip()[-400:]}")
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return done.stdout, cpu
+
+
+def run_model(values, corner, trace="model.txt", stop=STOP):
+    """Compile and run the model's start-up; returns its table, CPU seconds and ripple."""
+    folder = Path(bench.environment()["SIGNOFF_DIR"])
+    output, cpu = simulate(folder, parameter_file(values, corner), STARTUP, "klovan_startup_tb",
+                           plusargs=[f"+trace={folder / trace}"],
+                           defines=[("STOP_NS", f"{stop * 1e9:.6g}"),
+                                    ("RELEASE_NS", f"{RELEASE * 1e9:.6g}"),
+                                    ("SAMPLE_NS", f"{TRACE_SAMPLE_NS:.6g}")])
+    (folder / "model.log").write_text(output)
     data = fit.read_table(folder / trace, ["out", "rail", "ctrl", "cz", "hi", "lo"])
     if data["scale"][-1] < stop * (1 - 1e-3):
         raise ModelError(f"{trace} ends at {data['scale'][-1]:.6g} s, not {stop:.6g} s")
-    ripple = None
-    for line in logs[1].splitlines():
-        if line.startswith("ripple_est_mv ="):
-            ripple = float(line.split("=")[1])
-    if ripple is None:
+    found = [line.split("=")[1] for line in output.splitlines()
+             if line.startswith("ripple_est_mv =")]
+    if len(found) != 1:
         raise ModelError("model: no ripple_est_mv in its output")
-    return data, cpu, ripple
+    return data, cpu, float(found[0])
 
 
 # ----------------------------------------------------------------------------

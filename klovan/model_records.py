@@ -3,16 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from klovan import PERIOD, fit, measure
+from klovan import PERIOD, fit, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNEL = ROOT / "model" / "klovan_channel.sv"
 SWEEP = ROOT / "model" / "klovan_sweep_tb.sv"
 LOAD = ROOT / "model" / "klovan_load_tb.sv"
 
@@ -27,8 +26,9 @@ DRAWS_OF = [("win_hi_os_mv", "WIN_HI_OS", 1e-3), ("win_lo_os_mv", "WIN_LO_OS", 1
             ("div_tap0_mv", "DIV_TAP0", 1e-3), ("div_k", "DIV_K", 1.0)]
 DRAWN = [figure for figure, _, _ in DRAWS_OF]
 
-# Bands of the rows window_trip_hi and window_trip_lo, mV
-BANDS = {"hi": (-1475.0, -1425.0), "lo": (-1775.0, -1725.0)}
+# Rows whose bands the window record counts against
+CONFIG = ROOT / "signoff" / "klovan.toml"
+BAND_ROWS = {"hi": "window_trip_hi", "lo": "window_trip_lo"}
 
 # Load steps: (base, step, R_LOAD), the rated one as the transistor loadstep bench
 STEPS = [(1e-6, 1e-6, 1e12), (2e-6, 2e-6, 1e12), (0.0, 4e-6, 400e3), (8e-6, 8e-6, 1e12)]
@@ -59,32 +59,25 @@ def parameters(folder):
     return {name: float(value) for name, value in found.items()}
 
 
-def header(values):
-    items = [f".{name}({value:.9g})" for name, value in values.items()]
-    return "`define KLOVAN_PARAMS " + ", ".join(items) + "\n"
-
-
-def simulate(folder, values, bench, top, plusargs=(), defines=()):
-    """Compile and run one model testbench in folder; returns its output."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "klovan_params.svh").write_text(header(values))
-    compiled = folder / "tb.vvp"
-    for command in (["iverilog", "-g2012", "-I", str(folder), "-o", str(compiled),
-                     *(f"-P{top}.{name}={value}" for name, value in defines),
-                     str(CHANNEL), str(bench)],
-                    ["vvp", "-n", str(compiled), *plusargs]):
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-        text = done.stdout + done.stderr
-        if done.returncode or "error" in text.lower():
-            raise RecordError(f"{command[0]} failed in {folder}: {text.strip()[-300:]}")
-    return done.stdout
+def simulate(folder, values, corner, bench, top, plusargs=(), defines=()):
+    """One model testbench on the parameter values of a corner; returns its output."""
+    output, _ = model.simulate(folder, model.parameter_file(values, corner), bench, top,
+                               plusargs, defines)
+    return output
 
 
 # ----------------------------------------------------------------------------
 # Window trip points across mismatch
 # ----------------------------------------------------------------------------
+
+def row_bands():
+    """min and max of the window rows, as signoff/klovan.toml holds them."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text()).get("spec", [])}
+        return {flag: (rows[name]["min"], rows[name]["max"]) for flag, name in BAND_ROWS.items()}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{CONFIG}: no band of the window rows ({error})") from None
+
 
 def samples(folder):
     """Figures of every model_window sample run under folder."""
@@ -124,6 +117,7 @@ def window(sample_folder, fit_folder, out):
     """
     measured = samples(sample_folder)
     nominal = parameters(fit_folder)
+    bands = row_bands()
     mean = {name: float(np.mean(measured[name])) for name in DRAWN}
     sigma = {name: float(np.std(measured[name], ddof=1)) for name in DRAWN}
     generator = np.random.default_rng(SEED)
@@ -132,7 +126,8 @@ def window(sample_folder, fit_folder, out):
         values = dict(nominal)
         for name, key, scale in DRAWS_OF:
             values[key] = (mean[name] + sigma[name] * generator.standard_normal()) * scale
-        results.append(trips(simulate(Path(out) / "window", values, SWEEP, "klovan_sweep_tb")))
+        results.append(trips(simulate(Path(out) / "window", values, Path(fit_folder).name, SWEEP,
+                                      "klovan_sweep_tb")))
     model = {flag: np.array([result[flag] for result in results]) * 1e3 for flag in ("hi", "lo")}
 
     lines = [f"transistor samples = {len(measured['trip_hi_mv'])}", f"model draws = {DRAWS}",
@@ -144,7 +139,7 @@ def window(sample_folder, fit_folder, out):
             lines.append(f"trip_{flag}_mv {source}: mean {np.mean(values):.2f} "
                          f"sigma {np.std(values, ddof=1):.2f} min {np.min(values):.2f} "
                          f"max {np.max(values):.2f} outside the row's band "
-                         f"{np.count_nonzero((values < BANDS[flag][0]) | (values > BANDS[flag][1]))} "
+                         f"{np.count_nonzero((values < bands[flag][0]) | (values > bands[flag][1]))} "
                          f"of {values.size}")
     return lines
 
@@ -162,7 +157,7 @@ def loadstep(fit_folders, out):
         for base, step, load in STEPS:
             name = f"{corner}_{round(base * 1e6)}_{round(step * 1e6)}"
             run = (Path(out) / "load" / name).resolve()
-            simulate(run, nominal, LOAD, "klovan_load_tb",
+            simulate(run, nominal, corner, LOAD, "klovan_load_tb",
                      plusargs=[f"+trace={run / 'load.txt'}", f"+base={base:.9g}", f"+step={step:.9g}"],
                      defines=[("R_LOAD", f"{load:.9g}"), ("STEP_NS", f"{STEP_AT * 1e9:.9g}"),
                               ("STOP_NS", f"{STOP * 1e9:.9g}")])
@@ -193,7 +188,7 @@ def main(argv):
                   "       python3 -m klovan.model_records loadstep FIT_FOLDER... OUT",
                   file=sys.stderr)
             return 2
-    except (RecordError, fit.FitError, OSError, ValueError) as error:
+    except (RecordError, model.ModelError, fit.FitError, OSError, ValueError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -107,7 +107,7 @@ module klovan_channel #(
 
   real  t_en;             // time of the last rise of en
   real  start, tap, dv, i_amp, i_s, i_draw, i_sh, i_inj, i_cl, u;
-  real  x, vov, b, g, isat, f, df, peak, e, sp, drail;
+  real  x, vov, g, isat, f, df, peak, e, sp, drail;
   logic hi_now, lo_now, hold, amp_on;
   integer k;
 

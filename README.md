@@ -367,7 +367,8 @@ fault's reruns (303 s of wall time for the faults check), and took 255 CPU
 minutes (15323 s) and 39.2 minutes. Its other benches took 4454 s (mc),
 3339 s (swap), 2034 s (startup), 1157 s (powerdown), 1139 s (loadstep),
 846 s (steady) and 791 s (drift) of analysis time, 2 to 27 % more than in
-the run of commit 360ceb8 for the same netlists and time points.
+the run of commit 360ceb8 for the same netlists and time points. Its
+longest run was again the swap at ss_cold, 950 s of analysis time.
 
 The project's budget is 200 CPU minutes and 30 minutes on 8 cores. The run
 of commit 360ceb8 missed both, by 7 % and 12 %, and the budget stands in signoff/pending as
