@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/klovan.toml
 CONFIGS := signoff/klovan_core.toml $(CONFIG)
+RUNS    := $(basename $(notdir $(CONFIGS)))
 CORNER  ?= tt
 SAMPLES ?= 0
 
@@ -13,14 +14,18 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS     := build/gds/klovan_core.gds
 REDUCED := build/extracted/klovan_core.reduced.spice
 
-.PHONY: help deps layout netlist layout-picture swap test pytest signoff bench cases start-values crossings crossing-runs clean
+# the reference deck, timed alone, and the CPU record of a whole make test
+REFERENCE := build/reference
+TEST_TIME := build/test.time
+
+.PHONY: help deps layout netlist layout-picture swap test pytest signoff bench cases start-values crossings crossing-runs datasheet clean
 
 help:
 	@echo "make layout                  draw the pump core, build/gds/klovan_core.gds"
 	@echo "make layout-picture          the core's layout as doc/layout_core.png"
 	@echo "make netlist                 the extracted core that the macro benches simulate"
 	@echo "make swap                    typical swap bench and doc/swap_tt.png"
-	@echo "make test                    unit tests, then the whole sign-off"
+	@echo "make test                    unit tests, then the whole sign-off and its cost"
 	@echo "make pytest                  unit tests of the measurement code"
 	@echo "make bench BENCH=steady      one bench at CORNER (tt), SAMPLES mismatch samples (0)"
 	@echo "make cases                   regenerate the test waveforms in tests/cases"
@@ -28,6 +33,7 @@ help:
 	@echo "make crossings               block benches at the crossed corners"
 	@echo "make records                 light-load and restart records"
 	@echo "make model-records           window and load-step records on the model"
+	@echo "make datasheet RUN=DIR        datasheet table and plots from the sign-off run in DIR"
 	@echo "make clean                   remove build/ and spec/"
 
 # Python packages the measurements and plots import. Debian marks its own
@@ -59,16 +65,33 @@ swap: deps $(REDUCED)
 	signoff sim $(CONFIG) swap --corner $(CORNER) --samples 0
 	$(PYTHON) -m klovan.plot build/signoff/klovan.sim.swap/spec/swap/$(CORNER)/swap.txt doc/swap_$(CORNER).png
 
-# unit tests, then the whole sign-off
-test: deps pytest signoff
+# Unit tests, then the whole sign-off, under one GNU time record, so that
+# the CPU time of all of it can be given over the reference deck's
+test:
+	@test -x /usr/bin/time || { echo "test: GNU time not found at /usr/bin/time"; exit 1; }
+	@mkdir -p build; rm -f $(TEST_TIME) $(REFERENCE).time; status=0; \
+	/usr/bin/time -v -o $(TEST_TIME) $(MAKE) --no-print-directory deps pytest signoff || status=1; \
+	echo; $(PYTHON) -m klovan.cost ratio $(TEST_TIME) $(REFERENCE).time || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs whole, even after one has failed
+# The reference deck runs first, alone. Every configuration then runs whole,
+# even after one has failed, and the time points of all of them are counted.
 signoff: $(GDS) $(REDUCED)
-	@status=0; \
+	@test -x /usr/bin/time || { echo "signoff: GNU time not found at /usr/bin/time"; exit 1; }
+	@mkdir -p build; rm -rf $(REFERENCE).time $(foreach run,$(RUNS),build/signoff/$(run)); status=0; \
+	if /usr/bin/time -v -o $(REFERENCE).time signoff sim $(CONFIG) reference --corner tt --samples 0 -j 1 \
+		--out $(REFERENCE) >$(REFERENCE).log 2>&1; then \
+		grep "^reference tt: " $(REFERENCE).log; \
+	else \
+		status=1; rm -f $(REFERENCE).time; tail -n 5 $(REFERENCE).log; \
+		echo "signoff: the reference deck failed, see $(REFERENCE).log"; \
+	fi; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; $(PYTHON) -m klovan.cost build/signoff --runs $(RUNS) --also $(REFERENCE) \
+		--pending signoff/pending || status=1; \
 	exit $$status
 
 # one bench at one corner, e.g. make bench BENCH=mc CORNER=ss_cold SAMPLES=20
@@ -77,6 +100,13 @@ bench: $(REDUCED)
 
 cases:
 	$(PYTHON) tests/make_cases.py
+
+# datasheet table and plots from a closing sign-off, e.g. make datasheet RUN=/path/to/clone
+RUN ?= .
+
+datasheet:
+	@git -C $(RUN) diff --quiet HEAD || { echo "datasheet: $(RUN) differs from its commit"; exit 1; }
+	$(PYTHON) -m klovan.datasheet $(RUN) $$(git -C $(RUN) rev-parse --short HEAD)
 
 # ----------------------------------------------------------------------------
 # Typed start values of swap, powerdown and mc, one settle run a corner

@@ -37,7 +37,7 @@ xcore  c1 c2 out 0 vref on tap ref06 thr_hi thr_lo vdd33 0 klovan_core
 * ----------------------------------------------------------------------------
 
 .control
-tran 1n 12u
+tran 1n 12u 0 10n
 meas tran tap_v avg v(tap) from=8.665u to=12u
 meas tran ref_v avg v(ref06) from=8.665u to=12u
 meas tran hi_v avg v(thr_hi) from=8.665u to=12u
@@ -53,5 +53,6 @@ let thr_lo_mv = 1000 * lo_v
 let ref06_mv = 1000 * ref_v
 let tap_ripple_mv = 1000 * tap_pp
 print err_mv trip_hi_mv trip_lo_mv thr_hi_mv thr_lo_mv ref06_mv tap_ripple_mv
+rusage time tranpoints traniter rejected
 .endc
 .end

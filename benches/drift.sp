@@ -20,6 +20,6 @@ wrdata drift_room.txt v(out_a)
 option temp=105
 tran 1n 80u 0 10n uic
 wrdata drift_hot.txt v(out_a)
-rusage time tranpoints
+rusage time tranpoints traniter rejected
 .endc
 .end

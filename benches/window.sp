@@ -51,6 +51,10 @@ xll    lol lo vdd12 0 sg13g2_inv_1
 
 .control
 run
+set wr_singlescale
+set numdgt=16
+set wr_vecnames
+wrdata window.txt v(out) v(hi) v(lo)
 let half = v(vdd12)[0]/2
 
 * hi falls as the output passes -1.450 V going down. Flags are read from
@@ -73,6 +77,7 @@ echo "trip_hi_mv = $&trip_hi_mv"
 echo "trip_lo_mv = $&trip_lo_mv"
 echo "hyst_hi_mv = $&hyst_hi_mv"
 echo "hyst_lo_mv = $&hyst_lo_mv"
+rusage time tranpoints traniter rejected
 .endc
 
 .end

@@ -524,3 +524,16 @@ missed by 75 %. It now starts at 1 uA (1.5 %). Pump cells fed with 15 uA
 into -0.4 and -1.0 V were still moving by 2 to 4 % after 10 us, at rail
 levels that no start or swap reaches, so the low feed now runs at -1.6 V
 alone, near regulation.
+
+32. Model fault that stopped the bench
+======================================
+
+In the CI run of commit 83772ec the planted fault ea_pair_unequal stopped
+the bench model at ss_cold, ss_hot and ff_cold instead of failing the row
+model_vout, so the faults check failed. The anti-windup level was read
+where the fitted amplifier current reached half its tail current, and the
+fault's offset of about 0.2 V moved that point beyond the end of the dv
+sweep. The level is now read 0.1 to 0.2 V past the amplifier's measured
+balance (commit a490f88), and the same bench on a patched copy gave
+model_vout -354 to -714 mV at the four corners, with the nominal figures
+unchanged.

@@ -326,16 +326,17 @@ def parameter_file(values, corner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, parameters, bench, top, plusargs=(), defines=()):
+def simulate(folder, parameters, bench, top, plusargs=(), defines=(), sources=()):
     """Compile and run one model testbench in folder with the given parameter
-    file text; returns its output and the CPU seconds of the run alone."""
+    file text and any more sources; returns its output and the CPU seconds of
+    the run alone."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "klovan_params.svh").write_text(parameters)
     compiled = folder / "tb.vvp"
     commands = [["iverilog", "-g2012", "-I", str(folder), "-o", str(compiled),
                  *(f"-P{top}.{name}={value}" for name, value in defines),
-                 str(CHANNEL), str(bench)],
+                 *(str(source) for source in sources), str(CHANNEL), str(bench)],
                 ["vvp", "-n", str(compiled), *plusargs]]
     for command in commands:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -440,9 +441,13 @@ def write_parameters(params, values):
 
 
 def fitted_only():
-    """Block runs and fit alone, for the records made on the model."""
+    """Block runs, fit and the model's start-up, without the transistors' start-up."""
+    env = bench.environment()
     params = fitted()
-    write_parameters(params, model_values(params))
+    values = model_values(params)
+    write_parameters(params, values)
+    model, _, _ = run_model(values, env["SIGNOFF_CORNER"])
+    print(f"model_vout_mv = {measure.settled_value(model['scale'], model['out'], PERIOD) * 1e3:.3f}")
     for key in ("pump_err_pct", "draw_err_pct", "series_err_pct", "clamp_err_pct", "amp_err_pct",
                 "admittance_err_pct", "clamp_out_err_pct"):
         print(f"fit_{key} = {params[key]:.3f}")

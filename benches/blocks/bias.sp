@@ -7,7 +7,7 @@ vsup   vdd33  0      {vdd}
 vblk   vdd33  vdd_b  0
 
 * on, through 1 kOhm with 5 ns edges
-von    on_s   0      pwl(0 0 20u 0 20.005u {vdd} 220u {vdd} 220.005u 0)
+von    on_s   0      pwl(0 0 20u 0 20.005u {vdd} 70u {vdd} 70.005u 0)
 ron    on_s   on     1k
 
 xdut   on  ib1 ib2 ib3 ib4  vdd_b  0  klovan_bias
@@ -24,7 +24,7 @@ xml4   ib4  ib4  la4  la4  sg13_hv_pmos  w=5u  l=10u  ng=5
 
 * The 5 ns step limit keeps the trapezoidal ringing of the ammeter currents
 * near 1 %. At 20 ns it reached 20 % and crossed 0.9 uA for some 16 us.
-.tran 5n 300u
+.tran 5n 100u
 
 .control
 run
@@ -33,13 +33,13 @@ run
 * Settled currents, on and off
 * ----------------------------------------------------------------------------
 
-meas tran iea_a   avg i(vl1) from=180u to=200u
-meas tran iea_b   avg i(vl2) from=180u to=200u
-meas tran iwin_a  avg i(vl3) from=180u to=200u
-meas tran iwin_b  avg i(vl4) from=180u to=200u
-meas tran idd_on  avg i(vblk) from=180u to=200u
-meas tran idd_off avg i(vblk) from=280u to=300u
-meas tran ild_off avg i(vl3) from=280u to=300u
+meas tran iea_a   avg i(vl1) from=45u to=65u
+meas tran iea_b   avg i(vl2) from=45u to=65u
+meas tran iwin_a  avg i(vl3) from=45u to=65u
+meas tran iwin_b  avg i(vl4) from=45u to=65u
+meas tran idd_on  avg i(vblk) from=45u to=65u
+meas tran idd_off avg i(vblk) from=80u to=100u
+meas tran ild_off avg i(vl3) from=80u to=100u
 
 let ib_ea_a_ua   = iea_a*1e6
 let ib_ea_b_ua   = iea_b*1e6
@@ -71,23 +71,24 @@ meas tran ipre_a  max i(vl1) from=10u to=19.9u
 meas tran ipre_b  max i(vl2) from=10u to=19.9u
 meas tran ipre_wa max i(vl3) from=10u to=19.9u
 meas tran ipre_wb max i(vl4) from=10u to=19.9u
-meas tran imin_a  min i(vl1) from=180u to=200u
-meas tran imin_b  min i(vl2) from=180u to=200u
-meas tran imin_wa min i(vl3) from=180u to=200u
-meas tran imin_wb min i(vl4) from=180u to=200u
+meas tran imin_a  min i(vl1) from=45u to=65u
+meas tran imin_b  min i(vl2) from=45u to=65u
+meas tran imin_wa min i(vl3) from=45u to=65u
+meas tran imin_wb min i(vl4) from=45u to=65u
 compose before values $&ipre_a $&ipre_b $&ipre_wa $&ipre_wb
 compose settled values $&imin_a $&imin_b $&imin_wa $&imin_wb
 if vecmax(before) < 0.9u and vecmin(settled) > 0.9u
-  meas tran tup_a  when i(vl1)=0.9u rise=last from=$&t_on to=180u
-  meas tran tup_b  when i(vl2)=0.9u rise=last from=$&t_on to=180u
-  meas tran tup_wa when i(vl3)=0.9u rise=last from=$&t_on to=180u
-  meas tran tup_wb when i(vl4)=0.9u rise=last from=$&t_on to=180u
+  meas tran tup_a  when i(vl1)=0.9u rise=last from=$&t_on to=45u
+  meas tran tup_b  when i(vl2)=0.9u rise=last from=$&t_on to=45u
+  meas tran tup_wa when i(vl3)=0.9u rise=last from=$&t_on to=45u
+  meas tran tup_wb when i(vl4)=0.9u rise=last from=$&t_on to=45u
   compose reached values $&tup_a $&tup_b $&tup_wa $&tup_wb
   let t_start_us = (vecmax(reached) - t_on)*1e6
   echo "t_start_us = $&t_start_us"
 else
   echo "bias not started: no start-up time"
 end
+rusage time tranpoints traniter rejected
 .endc
 
 .end

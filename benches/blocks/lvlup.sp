@@ -37,7 +37,7 @@ cc1   outc  0     100f
 cc2   outbc 0     100f
 
 .control
-tran 0.2n 12u
+tran 0.2n 12u 0 5n
 let h12 = v(a12)[0]/2
 let h33 = v(a33)[0]/2
 
@@ -79,6 +79,7 @@ echo "istatic_high_na = $&istatic_high_na"
 echo "istatic_low_na = $&istatic_low_na"
 echo "out_unpowered_v = $&out_unpowered_v"
 echo "outb_unpowered_v = $&outb_unpowered_v"
+rusage time tranpoints traniter rejected
 .endc
 
 .end

@@ -86,5 +86,6 @@ let start_s = v(starts)
 let preset_s = v(xs.preset)
 let cz_s = v(xs.cz)
 wrdata amp_start.txt ctrl_s start_s preset_s cz_s
+rusage time tranpoints traniter rejected
 .endc
 .end

@@ -86,5 +86,6 @@ wrdata pump.txt iout_ac rail_ac ish_ac iout_ba rail_ba ish_ba
 + iout_bb rail_bb ish_bb iout_bc rail_bc ish_bc
 + iout_ca rail_ca ish_ca iout_cb rail_cb ish_cb
 + iout_cc rail_cc ish_cc
+rusage time tranpoints traniter rejected
 .endc
 .end

@@ -63,5 +63,6 @@ let hi_d = v(hid)
 let out_l = v(outl)
 let lo_d = v(lod)
 wrdata window_step.txt out_h hi_d out_l lo_d
+rusage time tranpoints traniter rejected
 .endc
 .end

@@ -82,6 +82,19 @@ The macro's pins are given in the following table.
 | out_a, out_b | output | gate bias outputs |
 | win_a_hi, win_a_lo, win_b_hi, win_b_lo | output | window flags, 1.2 V logic |
 
+The self-test sequencer klovan_bist (rtl/klovan_bist.sv) adds the pins in
+the following table. During a test it drives the macro's pd and sel, and
+outside a test it passes pd_in and sel_in to them.
+
+| Pin | Direction | Function |
+|-----|-----------|----------|
+| rst_n | input | sequencer reset, active low, asynchronous |
+| bist_start | input | self-test request, rising edge |
+| pd_in, sel_in | input | the chip's power-down and select |
+| bist_busy | output | 1 while a test runs |
+| bist_done | output | 1 from the end of a test until the next request |
+| bist_pass_a, bist_pass_b | output | each channel's result, valid with bist_done |
+
 ## 2. Results
 
 The figures below come from the whole sign-off that .ci/run made on a clean
