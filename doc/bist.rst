@@ -161,9 +161,14 @@ clamped, and the good case then gives pass_b = 0 (row bist_bench).
 4. Results
 ==========
 
-A run of the bench bist at commit 4fbc642 plus this sequencer, by
-``signoff sim signoff/klovan.toml bist``, gave every case its expected pass
-bits and ending, failures = 0, and reset_failures = 0 on both the RTL and the
-gate netlist (14 checks). The fit and the nine cases took 85 CPU s. The
+In the whole sign-off of commit 51845a6, which .ci/run made on a clean
+clone, the bench bist gave every case its expected pass bits and ending
+(failures = 0), and reset_failures = 0 on both the RTL and the gate netlist
+in 14 checks. With the planted fault the same bench missed 7 of its 9
+cases. The bench's block runs took 4606 ngspice time points, and the whole
+bench about 85 CPU s in a run outside CI. In the same run the flow routed
+the sequencer with 162 cells and no violation, with 399.65 ns of setup
+slack at the slow corner and 0.114 ns of hold slack at the fast corner. The
 macro's transistor benches drive pd and sel directly, which the sequencer
-passes through outside a test; the sequence itself runs only on the model.
+passes through outside a test, so the sequence itself runs only on the
+model.

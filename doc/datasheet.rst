@@ -145,11 +145,15 @@ Every row is judged at the corners tt (3.3 V, 27 C), ss_cold (3.135 V,
 -40 C), ss_hot (3.135 V, 105 C) and ff_cold (3.465 V, -40 C), with vdd12
 at 1.2, 1.14 and 1.26 V and the passives at their worst or best case,
 unless its limit names fewer. Mismatch rows hold 20 fixed-seed samples at
-each of ss_cold and ss_hot. The macro benches simulate the extracted pump
+each of ss_cold and ss_hot. The table comes from the whole sign-off of
+commit 51845a6 that .ci/run made on a clean clone on 2026-12-24, which ended
+SIGNOFF PASS for both configurations. The macro benches simulate the extracted pump
 core in both channels with the other blocks as schematics (transistors
 with junction areas and estimated wire loads). The rows from
 window_trip_hi on in signoff/klovan.toml, and core_error and core_coupling,
-are the project's own.
+are the project's own. The self-test rows come from the model (bist_bench),
+from the RTL and a gate netlist (bist_reset) and from the routed layout of
+the sequencer (flow_setup, flow_hold, flow_route).
 
 .. include:: datasheet_table.rst
 
@@ -179,7 +183,8 @@ tables of the closing sign-off run that section 4 names.
 ===========
 
 The output over mismatch is held by rows vout_mc and vout_mc_sigma (section
-4). The divider sets most of it. A DC run of 60 seeds with the kit's
+4): every one of the 40 samples lay between -1611.6 and -1585.9 mV, and the
+sigma was 7.3 mV at both slow corners. The divider sets most of it. A DC run of 60 seeds with the kit's
 resistor mismatch gives 6.3 mV sigma at the output from the divider (14
 units of 0.5 x 290 um) and 1.4 mV from the string (KLOVAN plan review, DR-35),
 so the divider is the part to enlarge where a tighter spread is needed.
@@ -217,8 +222,10 @@ divider, string and vref switch) is drawn by layout/klovan_core.py. It is
 clean in the kit's KLayout deck and matches design/klovan_core.sp in LVS,
 and every macro bench simulates its extracted netlist (KLOVAN core layout).
 Its bounding box is 133 184 um2 (klovan_core.area_um2). The other blocks
-and the sequencer are not drawn in the macro yet. The sequencer is placed
-and routed alone by the stock OpenROAD flow (flow/).
+are not drawn yet. The sequencer is placed and routed alone by the stock
+OpenROAD flow (flow/): 162 cells, 2834 um2 of cell area in a die of 145 by
+145 um, no routing violation, and 399.65 ns of setup slack at the slow
+corner and 0.114 ns of hold slack at the fast corner, with a 5 % derate.
 
 .. figure:: layout_core.png
 
@@ -229,28 +236,32 @@ and routed alone by the stock OpenROAD flow (flow/).
 
 D2, the middle transfer device, blocks n2 to n1, about Vd1 + Vd3 +
 abs(out). With grounded n-wells the body effect raises D3's drop to about
-1 V, so its floor at 10 nA is 2.84 V at tt and 3.13 V at ss_cold, and its
-gate sits on n1. The SG13G2 Process Specification, section 2.5 (HV-PMOS),
-rates VGS at 3.3 V. The following table gives D2 (sg13_hv_pmos, w = 20 um,
-l = 0.5 um, ng = 4) in regulation and in the bursts of each enable, start,
-restart or swap, from the CI run of commit 64d0fc9 on the schematic core
-(KLOVAN device stress, section 2).
+1 V, so D2's floor at 10 nA is 2.84 V at tt and 3.13 V at ss_cold (KLOVAN
+device stress, section 1), and its gate sits on n1. The SG13G2 Process
+Specification, section 2.5 (HV-PMOS), rates VGS at 3.3 V. The macro benches
+print the largest voltage across any device pair of the pump and clamp over
+the settled window of regulation (vstress_v), and apart from it the largest
+of the whole run with the time it stays above the settled value
+(vstress_burst_v, vstress_burst_us). In every run whose pair was read it was
+D2's (sg13_hv_pmos, w = 20 um, l = 0.5 um, ng = 4). The following table
+gives the range over the benches steady, startup, swap and powerdown at each
+corner, from the sign-off run of commit 51845a6 on the extracted core.
 
-+-----------+------------------------+-------------------------+--------------------+
-| Corner    | Settled (V)            | Burst (V)               | Burst duration (us)|
-+===========+========================+=========================+====================+
-| tt        | 3.40 to 3.42           | 3.79 to 3.82            | 1.7 to 5.2         |
-+-----------+------------------------+-------------------------+--------------------+
-| ss_cold   | 3.63 to 3.64           | 4.01 to 4.04            | 1.9 to 2.8         |
-+-----------+------------------------+-------------------------+--------------------+
-| ss_hot    | 3.47 to 3.48           | 3.79 to 3.82            | 0.9 to 3.3         |
-+-----------+------------------------+-------------------------+--------------------+
-| ff_cold   | 3.37 to 3.40           | 3.80 to 3.82            | 2.1 to 4.4         |
-+-----------+------------------------+-------------------------+--------------------+
++-----------+------------------------+-------------------------+---------------------+
+| Corner    | Settled (V)            | Burst (V)               | Burst duration (us) |
++===========+========================+=========================+=====================+
+| tt        | 3.455                  | 3.892 to 3.908          | 1.3 to 4.0          |
++-----------+------------------------+-------------------------+---------------------+
+| ss_cold   | 3.629 to 3.665         | 4.021 to 4.086          | 1.5 to 2.7          |
++-----------+------------------------+-------------------------+---------------------+
+| ss_hot    | 3.433 to 3.465         | 3.802 to 3.807          | 1.0 to 4.1          |
++-----------+------------------------+-------------------------+---------------------+
+| ff_cold   | 3.386 to 3.438         | 3.875 to 3.895          | 1.1 to 4.0          |
++-----------+------------------------+-------------------------+---------------------+
 
-In regulation D2 exceeds the rating by 0.07 to 0.34 V, the most at ss_cold,
-and each enable, start, restart or swap adds a burst of up to 4.04 V for at
-most 5.2 us. The excess in regulation is forced by the specified topology,
+In regulation D2 exceeds the rating by 0.09 to 0.37 V, the most at ss_cold,
+and each enable, start, restart or swap adds a burst of up to 4.09 V for at
+most 4.1 us. The excess in regulation is forced by the specified topology,
 two diode-connected stages with grounded wells at -1.6 V, and wider diodes
 lower it by under 0.1 V.
 

@@ -38,8 +38,11 @@ BAND         = 40e-3
 SWEEP_START  = 0.01
 
 # Views by bench
-MODEL_BENCHES  = {"model", "bist"}
+MODEL_BENCHES  = {"model", "model_fit", "bist"}
 LAYOUT_BENCHES = {"flow"}
+
+# Figures of a bench whose view is not the bench's own
+FIGURE_VIEWS   = {"bist.reset_failures": "RTL and gate netlist"}
 
 # Words of the netlist column that say no more than the bench's own view
 PLAIN_NETLISTS = {"", "schematic", "layout", "extracted", "configured"}
@@ -233,7 +236,7 @@ def base_view(config, bench):
 
 def view(run, row, value):
     """The view of a row's worst figure, with the cells that its bench took extracted."""
-    base = base_view(row.config, row.bench)
+    base = FIGURE_VIEWS.get(row.figure) or base_view(row.config, row.bench)
     if value is None:
         return base
     if base == "schematic":

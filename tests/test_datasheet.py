@@ -288,6 +288,7 @@ def test_limit_text():
     ("klovan", "steady", "schematic", "extracted core"),
     ("klovan", "model", "schematic", "model"),
     ("klovan", "bist", "", "model"),
+    ("klovan", "model_fit", "schematic", "model"),
     ("klovan", "flow", "configured", "routed layout"),
     ("klovan", "blk_bias", "schematic", "schematic"),
     ("klovan_core", "core", "layout", "extracted"),
@@ -297,6 +298,12 @@ def test_view(tmp_path, config, bench, netlist, expected):
     limited = datasheet.Row(config, "test", f"{bench}.figure", None, 1, "", ["tt"])
     value = datasheet.Value("test", "tt", "tt", 0.5, "", netlist)
     assert datasheet.view(tmp_path, limited, value) == expected
+
+
+def test_view_of_the_reset_test(tmp_path):
+    limited = datasheet.Row("klovan", "bist_reset", "bist.reset_failures", None, 0, "", ["tt"])
+    value = datasheet.Value("bist_reset", "tt", "tt", 0, "", "schematic")
+    assert datasheet.view(tmp_path, limited, value) == "RTL and gate netlist"
 
 
 def test_view_names_extracted_cells_of_a_block_bench(tmp_path):
