@@ -537,3 +537,18 @@ sweep. The level is now read 0.1 to 0.2 V past the amplifier's measured
 balance (commit a490f88), and the same bench on a patched copy gave
 model_vout -354 to -714 mV at the four corners, with the nominal figures
 unchanged.
+
+33. Time-point count that left out the block decks
+==================================================
+
+The count of 1.85 million time points for commit 4fbc642 summed the decks
+that printed their points, which were the command benches and drift. The
+block decks blk_lvlup and blk_bias, the core and the window printed none,
+and at their transient lines of that commit they held about 0.7 million
+more, because blk_lvlup (tran 0.2n 12u) and core (tran 1n 12u) stepped at
+their print step and blk_bias simulated 300 us at 5 ns. Every transient
+deck that CI runs now prints its counts, python3 -m klovan.cost fails on a
+transient log without them, and the three decks were shortened or given a
+step limit, with the effect on each figure recorded in the README
+(section 6). The clean-clone run of commit 51845a6 then counted 2 075 005
+time points against the 2.2 million of the budget.

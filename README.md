@@ -392,8 +392,11 @@ counts the ngspice logs of each bench.
 | faults: clamp_own_gate (steady), window_port_order (window), ea_pair_unequal (model_fit), bist_pass_b_flags (bist), divider_unit_long (core) | | 96 540 | | |
 | Total | 165 | 2 075 005 | 7 163 044 | 399 283 |
 
-The reference deck took 16.0 CPU s and the whole `make test` 12 538.5 CPU s,
-a ratio of 782.7. blk_ea_dc runs DC analyses alone, and coupling and flow
+The reference deck took 16.0 CPU s and the whole `make test` 12 538.5 CPU s
+(209 CPU minutes, 31.4 minutes of wall time for .ci/run), a ratio of
+782.7. The longest single run was the swap at ss_cold, 748 s of ngspice
+analysis time for 260 us. No run was rerun: every command bench printed
+reruns = 0. blk_ea_dc runs DC analyses alone, and coupling and flow
 run no ngspice. The flow took about 100 CPU s and the bench bist 85 CPU s
 in runs outside CI.
 
