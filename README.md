@@ -396,7 +396,11 @@ The reference deck took 16.0 CPU s and the whole `make test` 12 538.5 CPU s
 (209 CPU minutes, 31.4 minutes of wall time for .ci/run), a ratio of
 782.7. The longest single run was the swap at ss_cold, 748 s of ngspice
 analysis time for 260 us. No run was rerun: every command bench printed
-reruns = 0. blk_ea_dc runs DC analyses alone, and coupling and flow
+reruns = 0. A second clean-clone run, of commit 0478055 (documents, the
+datasheet and the pending list on top), ended SIGNOFF PASS for both
+configurations with the same 2 075 005 time points, and took 12 439.0 CPU s
+and 30.8 minutes. Its reference deck took 19.5 CPU s, so its ratio was
+636.6, and the ratio moves with the reference deck's own time by as much. blk_ea_dc runs DC analyses alone, and coupling and flow
 run no ngspice. The flow took about 100 CPU s and the bench bist 85 CPU s
 in runs outside CI.
 
