@@ -246,12 +246,18 @@ def settle():
     print(f"nodes = {len(names)}")
 
 
+def half_start(corner):
+    """Typed start of the half fixture: channel A, and B's output as its load at 0 V."""
+    typed = start_values(corner, "a")
+    typed["out_b"] = 0.0
+    return typed
+
+
 def mc():
     """Channel A enabled at its typed state, over mismatch."""
     env = environment()
     stop = 60e-6
-    typed = start_values(env["SIGNOFF_CORNER"], "a")
-    typed["out_b"] = 0.0
+    typed = half_start(env["SIGNOFF_CORNER"])
     drawn_line = ["let drawn = @n.xdut.xcha.xea.xp1.nsg13_hv_pmos[delvto]*1e6",
                   'echo "drawn_delvto_uv = $&drawn"']
 

@@ -238,8 +238,7 @@ def reference():
     if env["SIGNOFF_CORNER"] != REFERENCE_CORNER:
         raise CostError(f"the reference deck runs at {REFERENCE_CORNER} alone, "
                         f"not {env['SIGNOFF_CORNER']}")
-    typed = bench.start_values(REFERENCE_CORNER, "a")
-    typed["out_b"] = 0.0
+    typed = bench.half_start(REFERENCE_CORNER)
     text = bench.deck("reference: channel A for 10 us, timed alone", "half.sp",
                       {"clock_delay": f"{bench.CLOCK_DELAY:.9g}"}, typed, ["v(out_a)"],
                       REFERENCE_STOP, "reference.txt")
