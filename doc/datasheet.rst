@@ -102,41 +102,52 @@ characteristics of section 4 hold.
 +------------------------+---------------------------------------------------------------+
 | Temperature            | -40 to 105 C                                                  |
 +------------------------+---------------------------------------------------------------+
-| vref                   | 1.200 V, source resistance up to 100 ohm, under 1 uA drawn    |
+| vref                   | 1.200 V, source resistance up to 100 ohm                      |
 +------------------------+---------------------------------------------------------------+
 | clk                    | 1.5 MHz, 1.2 V logic, through 1 kOhm with 5 ns edges          |
 +------------------------+---------------------------------------------------------------+
 | Rated load per output  | 400 kOhm in parallel with 1 nF                                |
 +------------------------+---------------------------------------------------------------+
-| Load range             | 1 nF or more, with a resistive load from 400 kOhm to open     |
+| Load range             | 1 nF, with a resistive load from 400 kOhm to open             |
 +------------------------+---------------------------------------------------------------+
+
+With a channel running, vref feeds both strings and both dividers and draws
+more than 1 uA at tt and ff_cold.
 
 The pump can only pull charge out of its output. With no resistive load
 (1 nF alone) an overshoot returns only through the divider's 0.23 uA, and
 after a start from 0 V or a restart the output overshoots -1.600 V by up to
 46.9 mV and is settled 333 us after the event at the latest (tt and
 ff_cold, KLOVAN records outside CI, section 5). The loop's crossover scales
-as 1/C_L, so a load under 1 nF is not supported. The load-step records on
-the model (KLOVAN channel model, section 5) give the steps up to 16 uA.
+as 1/C_L, so a load under 1 nF is not supported. A larger capacitance slows
+start-up in proportion. With 10 nF the start-up row and the self-test's first
+sample fail. The load-step records on the model (KLOVAN channel model,
+section 5) give the steps up to 16 uA.
 
 The inputs pd and sel select one of three modes, as the following table
 gives.
 
-+----+-----+------------+------------+-----------+-----------+------------------+
-| pd | sel | Channel A  | Channel B  | out_a     | out_b     | Flags hi, lo A/B |
-+====+=====+============+============+===========+===========+==================+
-| 1  | x   | off        | off        | 0 V       | 0 V       | 0, 0 / 0, 0      |
-|    |     |            |            | (load)    | (load)    |                  |
-+----+-----+------------+------------+-----------+-----------+------------------+
-| 0  | 0   | regulating | clamped    | -1.600 V  | 0 V       | 0, 0 / 1, 0      |
-+----+-----+------------+------------+-----------+-----------+------------------+
-| 0  | 1   | clamped    | regulating | 0 V       | -1.600 V  | 1, 0 / 0, 0      |
-+----+-----+------------+------------+-----------+-----------+------------------+
++----+-----+------------+------------+---------------------+---------------------+------------------+
+| pd | sel | Channel A  | Channel B  | out_a               | out_b               | Flags hi, lo A/B |
++====+=====+============+============+=====================+=====================+==================+
+| 1  | x   | off        | off        | slightly positive   | slightly positive   | 0, 0 / 0, 0      |
+|    |     |            |            | (divider from vref  | (divider from vref  |                  |
+|    |     |            |            | into the load)      | into the load)      |                  |
++----+-----+------------+------------+---------------------+---------------------+------------------+
+| 0  | 0   | regulating | clamped    | -1.600 V            | 0 V                 | 0, 0 / 1, 0      |
++----+-----+------------+------------+---------------------+---------------------+------------------+
+| 0  | 1   | clamped    | regulating | 0 V                 | -1.600 V            | 1, 0 / 0, 0      |
++----+-----+------------+------------+---------------------+---------------------+------------------+
 
-In power-down every path from vdd33, vdd12 and vref is cut and every flag is
-0. A change of sel is break-before-make on the two enables. With vdd12
-absent every enable on the 3.3 V side reads 0, so no channel runs while the
-logic supply is down (row lvlup_unpowered).
+In power-down every path from vdd33 and vdd12 is cut. The two dividers stay
+on vref and feed each output through its load. Every flag is 0. A change of
+sel is break-before-make on the two enables. With vdd12 absent every enable
+on the 3.3 V side reads 0, so no channel runs while the logic supply is down
+(row lvlup_unpowered).
+
+With no resistive load the outputs rise in power-down to about a junction's
+forward drop above 0 V. After enable the idle output returns to 0 V once the
+active output has turned its clamp on.
 
 4. Electrical characteristics
 =============================
@@ -282,6 +293,6 @@ best figure.
 |                | a detector is outside the specification                           |
 +----------------+-------------------------------------------------------------------+
 
-D2's voltage (section 9), the recovery with no resistive load (section 3),
-the window's spread (section 6) and the clamp coverage of the self-test
-(section 7) are limits of the design as it stands.
+D2's voltage (section 9), the recovery with no resistive load and the
+capacitance range (section 3), the window's spread (section 6) and the clamp
+coverage of the self-test (section 7) are limits of the design as it stands.

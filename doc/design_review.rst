@@ -371,8 +371,8 @@ table.
      - With no resistive load the output took about 300 us to recover from
        an overshoot, because only the divider discharges it.
      - margin, outside the specification
-     - The datasheet gives the load range as 1 nF or more with 400 kOhm to
-       open, with the recovery at no load.
+     - The datasheet gives the load range as 1 nF with 400 kOhm to open,
+       with the recovery at no load.
      - KLOVAN records outside CI, sections 3 and 5 (overshoot up to 46.9 mV,
        within 2 % after at most 81.3 us, settled after at most 333 us).
 

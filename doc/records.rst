@@ -138,10 +138,11 @@ toward 0 V while pd is high.
 5. Load range
 =============
 
-The load range of each output is 1 nF or more, with a resistive load from
-400 kOhm to open. With 1 nF alone, after a start from 0 V or a restart after
-35 us of power-down, the output overshoots -1.600 V by up to 46.9 mV, stays
-within 2 % of its final value from 81.3 us after the event at the latest,
-and is settled (cycle average moving at most 1 mV in 20 us) 333 us after the
-event at the latest. These figures hold at tt and ff_cold (open_start and
-open_restart, working tree of commit bba1270, uncommitted).
+The load range of each output is 1 nF, with a resistive load from 400 kOhm
+to open (KLOVAN datasheet, section 3). With 1 nF alone, after a start from
+0 V or a restart after 35 us of power-down, the output overshoots -1.600 V
+by up to 46.9 mV, stays within 2 % of its final value from 81.3 us after
+the event at the latest, and is settled (cycle average moving at most 1 mV
+in 20 us) 333 us after the event at the latest. These figures hold at tt
+and ff_cold (open_start and open_restart, working tree of commit bba1270,
+uncommitted).
